@@ -1,0 +1,50 @@
+# ----------------------------------------------------------------------------
+# Makefile  build, test and run the ADC channel
+# ----------------------------------------------------------------------------
+
+PYTHON  ?= python3
+BUILD   := build
+LAT     ?= 3
+
+.PHONY: all rtl test clean
+
+all: rtl
+
+clean:
+	rm -rf $(BUILD)
+
+# ----------------------------------------------------------------------------
+# Logic
+# ----------------------------------------------------------------------------
+
+.PHONY: logic
+
+rtl:
+	mkdir -p $(BUILD)/rtl
+	iverilog -g2012 -P adc_ctrl_cosim.LAT=$(LAT) -o $(BUILD)/rtl/adc_ctrl.vvp \
+	    rtl/adc_ctrl_cosim.sv rtl/adc_ctrl.sv
+
+logic:
+	mkdir -p $(BUILD)/logic
+	iverilog -g2012 -P logic_tb.LAT=$(LAT) -o $(BUILD)/logic/logic_tb.vvp \
+	    benches/logic_tb.sv rtl/adc_ctrl.sv
+	vvp -n $(BUILD)/logic/logic_tb.vvp
+
+# ----------------------------------------------------------------------------
+# Tests and plots
+# ----------------------------------------------------------------------------
+
+.PHONY: plots channel
+
+channel: rtl
+	signoff sim signoff/adc_channel.toml adc --corner tt
+
+test:
+	mkdir -p $(BUILD)
+	$(PYTHON) -m pytest -q tests
+	$(MAKE) -s logic | tee $(BUILD)/logic.log
+	grep -qx 'failures = 0' $(BUILD)/logic.log
+	grep -qx 'unknown_outputs = 0' $(BUILD)/logic.log
+
+plots:
+	$(PYTHON) doc/plots.py

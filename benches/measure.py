@@ -1,0 +1,212 @@
+# ----------------------------------------------------------------------------
+# measure.py  bench figures from ngspice samples
+# ----------------------------------------------------------------------------
+"""Figures of the ramp, adc and loop benches, computed from what the decks print.
+
+Each deck prints raw samples as ``name = number`` lines (meas and print) and,
+for the loop benches, writes its loop gain with wrdata. This module turns them
+into the figures of the specification rows and prints ``name = number``.
+"""
+
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+LINE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})(?:\s|$)")
+
+ramp_span_v = 1.0
+adc_codes = 1024
+
+
+class MeasureError(Exception):
+    """A sample is missing or garbled, so no figure can be given."""
+
+
+# ----------------------------------------------------------------------------
+# Samples
+# ----------------------------------------------------------------------------
+
+def read_samples(text, names):
+    """The last value printed under each name, as a float."""
+    found = {}
+    for line in text.splitlines():
+        match = LINE.match(line)
+        if match:
+            found[match[1].lower()] = float(match[2])
+    missing = [name for name in names if name.lower() not in found]
+    if missing:
+        raise MeasureError(f"no sample for {', '.join(missing)}")
+    values = {name: found[name.lower()] for name in names}
+    bad = [name for name, value in values.items() if not math.isfinite(value)]
+    if bad:
+        raise MeasureError(f"sample not finite: {', '.join(bad)}")
+    return values
+
+
+def read_table(path, columns):
+    """Rows of numbers written by wrdata, as lists of columns."""
+    rows = []
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        try:
+            row = [float(word) for word in line.split()]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a row of numbers") from None
+        if len(row) != columns:
+            raise MeasureError(f"{path}:{number}: {len(row)} columns, expected {columns}")
+        rows.append(row)
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: fewer than two rows")
+    return [list(column) for column in zip(*rows)]
+
+
+def worst(values):
+    """The value of largest magnitude, sign kept (the first one on a tie)."""
+    values = list(values)
+    if not values:
+        raise MeasureError("no value to take the worst of")
+    best = values[0]
+    for value in values[1:]:
+        if abs(value) > abs(best):
+            best = value
+    return best
+
+
+# ----------------------------------------------------------------------------
+# Ramp bench
+# ----------------------------------------------------------------------------
+
+RAMP_SAMPLES = ["vend16", "vend18", "vend19", "vend20", "vend21", "vend22",
+                "vlast20", "vlast21", "vstart20", "vg20", "qmin", "vpreset_v"]
+
+
+def ramp_figures(samples):
+    """End error, adaptation, loop factor, span, preset gap and lowest Q."""
+    s = samples
+    ends = [s["vend18"] - s["vlast20"], s["vend19"] - s["vlast20"], s["vend20"] - s["vlast20"]]
+    step = s["vlast21"] - s["vlast20"]
+    if abs(step) < 1e-3:
+        raise MeasureError("the VREF_LAST step is missing")
+    before = s["vend21"] - s["vend20"] - step
+    after = s["vend22"] - s["vend20"] - step
+    if abs(before) < 0.25 * abs(step):
+        raise MeasureError("ramp 21 did not see the VREF_LAST step")
+    return {
+        "end_error_mv":   1e3 * worst(ends),
+        "adapt_error_mv": 1e3 * abs(s["vend16"] - s["vend20"]),
+        "loop_factor":    1 - after / before,
+        "span_error_mv":  1e3 * (s["vend20"] - s["vstart20"] - ramp_span_v),
+        "settled_vg_v":   s["vg20"],
+        "preset_gap_mv":  1e3 * (s["vg20"] - s["vpreset_v"]),
+        "q_min_v":        s["qmin"],
+    }
+
+
+# ----------------------------------------------------------------------------
+# Whole-channel bench
+# ----------------------------------------------------------------------------
+
+def adc_figures(samples, dc_conversions, test_init, test_last):
+    """DC error of the mid-code inputs, the two test codes and the power."""
+    s = samples
+    lsb = (s["vref_last_v"] - s["vref_init_v"]) / adc_codes
+    if lsb <= 0:
+        raise MeasureError("VREF_LAST is not above VREF_INIT")
+    figures, errors = {}, []
+    for n in [*dc_conversions, test_init, test_last]:
+        code = s[f"code{n}"]
+        if code != round(code) or not 0 <= code < adc_codes:
+            raise MeasureError(f"code{n} = {code} is not a code")
+    for n in dc_conversions:
+        ideal = math.floor((s[f"vin{n}"] - s["vref_init_v"]) / lsb)
+        figures[f"ideal{n}"] = ideal
+        errors.append(abs(s[f"code{n}"] - ideal))
+    if s["iavdd"] >= 0:
+        raise MeasureError("the AVDD source sinks current")
+    figures |= {
+        "dc_error_lsb":   max(errors),
+        "test_init_code": s[f"code{test_init}"],
+        "test_last_code": s[f"code{test_last}"],
+        "power_uw":       -s["iavdd"] * s["vdd_v"] * 1e6,
+    }
+    return figures
+
+
+ADC_DC = [17, 18, 19, 20, 21]
+ADC_TEST_INIT, ADC_TEST_LAST = 22, 23
+ADC_SAMPLES = ["vref_init_v", "vref_last_v", "iavdd", "vdd_v",
+               *[f"code{n}" for n in ADC_DC + [ADC_TEST_INIT, ADC_TEST_LAST]],
+               *[f"vin{n}" for n in ADC_DC]]
+
+
+# ----------------------------------------------------------------------------
+# Loop benches
+# ----------------------------------------------------------------------------
+
+def phase_margin(frequency, real, imaginary):
+    """Unity-gain frequency and phase margin of a loop gain T (positive at DC)."""
+    magnitude = [math.hypot(x, y) for x, y in zip(real, imaginary)]
+    phase = [math.degrees(math.atan2(y, x)) for x, y in zip(real, imaginary)]
+    for i in range(1, len(phase)):
+        while phase[i] - phase[i - 1] > 180:
+            phase[i] -= 360
+        while phase[i] - phase[i - 1] < -180:
+            phase[i] += 360
+    if magnitude[0] <= 1:
+        raise MeasureError("the loop gain is below 1 at the lowest frequency")
+    # A sweep may start above the dominant pole, so down to -120 deg is taken
+    # as negative feedback; an inverted loop starts near +180 or above +60.
+    if not -120 <= phase[0] <= 30:
+        raise MeasureError(f"the loop gain starts at {phase[0]:.0f} deg, so the loop is not negative feedback")
+    for i in range(1, len(magnitude)):
+        if magnitude[i] < 1 <= magnitude[i - 1]:
+            share = math.log(magnitude[i - 1]) / (math.log(magnitude[i - 1]) - math.log(magnitude[i]))
+            unity = math.exp(math.log(frequency[i - 1]) + share * (math.log(frequency[i]) - math.log(frequency[i - 1])))
+            return unity, 180 + phase[i - 1] + share * (phase[i] - phase[i - 1])
+    raise MeasureError("the loop gain never falls through 1")
+
+
+def loop_figures(folder, names):
+    """Margin of each loop written as NAME.txt, and the lowest as phase_margin_deg."""
+    figures = {}
+    for name in names:
+        unity, margin = phase_margin(*read_table(Path(folder) / f"{name}.txt", 3))
+        figures[f"unity_{name}_hz"] = unity
+        figures[f"pm_{name}_deg"] = margin
+    figures["phase_margin_deg"] = min(figures[f"pm_{name}_deg"] for name in names)
+    return figures
+
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+
+def main(arguments):
+    if len(arguments) < 1:
+        raise MeasureError("usage: measure.py ramp|adc|loop NAME... [FOLDER]")
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    kind = arguments[0]
+    if kind == "ramp":
+        figures = ramp_figures(read_samples((folder / "run.log").read_text(), RAMP_SAMPLES))
+    elif kind == "adc":
+        samples = read_samples((folder / "run.log").read_text(), ADC_SAMPLES)
+        figures = adc_figures(samples, ADC_DC, ADC_TEST_INIT, ADC_TEST_LAST)
+    elif kind == "loop":
+        figures = loop_figures(folder, arguments[1:])
+    else:
+        raise MeasureError(f"unknown bench kind {kind}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main(sys.argv[1:]))
+    except (MeasureError, OSError) as error:
+        print(f"measure.py: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,166 @@
+..
+   --------------------------------------------------------------------------
+   design_review.rst  review findings of the channel plan and their cover
+   --------------------------------------------------------------------------
+
+==================================
+Design review of the ramp ADC plan
+==================================
+
+1. Findings
+===========
+
+The plan was reviewed before design work by reviewers who had only the
+specification and the plan, and a second reading of the changed plan found
+R8 and R9. A later reading of the plan found S1 and S2. The table gives each
+finding with its failing case, its severity, the fix and the test or run
+that covers it. "Not yet built" marks a cover that comes with a later part.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A 0.9 V input reads 0 when a synchroniser sample taken before the ramp
+       is high
+     - serious
+     - COMP gated low and the synchroniser held clear from count 1074 to
+       count 0 (comp_en in the logic, output gate in the comparator)
+     - logic bench case with COMP high in the gated window; dc_error rows
+   * - R2
+     - 1.35 V at tt misses 3 LSB on the systematic span error alone
+     - serious
+     - span error held at tt: q_share dummies, OA2 offset 0.85 mV, OA1
+       offset near 0.1 mV; LAT measured end to end; mid-code inputs
+     - span_error_mv of the ramp bench; dc_error_typical
+   * - R3
+     - slow_cold with VPRESET 0.43 V under VG ends ramp 16 2.9 mV off
+     - serious
+     - VPRESET 0.335 V, 30 mV under the settled VG at ff, 1.62 V and 85 C
+       (0.3656 V); slow_cold gap 0.196 V against the 0.32 V limit; RST_N low
+       at power-up
+     - adaptation row at every corner; preset_gap_mv of the ramp bench
+   * - R4
+     - P steps 1 V down and pulls Q below AVSS in the first cycles
+     - serious
+     - T-switch with a held middle node, 46-clock track window, OA2 at 1 uA,
+       200 um2 sink gate
+     - q_min_v of the ramp bench (-0.12 V at tt, -0.19 V at slow_cold);
+       adaptation row
+   * - R5
+     - a ramp ending at 1.380 V passes the VREF_LAST test
+     - serious
+     - VREF_LAST conversion ramps 12 counts longer and leaves VG alone
+     - test_code_last row; logic bench cases in the extension and with no
+       trip
+   * - R6
+     - noise budget worked at the wrong corner, without the loop's memory
+     - serious
+     - budget at slow_cold with the loop factor term
+     - noise row from the model: not yet built
+   * - R7
+     - a 10 um2 sink adds 0.38 LSB of flicker noise
+     - serious
+     - sink of 200 um2 (W=25 L=8); its gate is in OA2's load
+     - oa2_stability with the sink as load; noise row: not yet built
+   * - R8
+     - a ramp ending 30 mV high, or a comparator stuck high, passes the test
+       codes
+     - serious
+     - VREF_LAST code is k - LAT clipped like any other, only no trip reads 0
+     - test_code_last row; logic bench cases for an early trip and a trip at
+       count 2
+   * - R9
+     - the T-switch's G-side device leaks from G at fast_hot
+     - serious
+     - middle node held at VPRESET by q_hold, a clock away from the series
+       edges; G-side device at L=1 with a dummy
+     - ramp_end_error and span_error_mv at fast_hot
+   * - m1
+     - a reset inside the track window closes p_ref and q_share with the
+       track switches closed
+     - minor
+     - RST_N opens every switch at once; the reset set closes on the second
+       edge
+     - logic bench reset cases
+   * - m2
+     - power-up with RST_N high, Cg not yet at VPRESET
+     - minor
+     - RST_N low for 64 clocks; preset switch W=1 L=2 charges Cg in about
+       0.2 us
+     - adc bench power-up
+   * - m3
+     - OA1's heaviest load (Cf on RAMP) missing from its stability bench
+     - minor
+     - oa1_loop takes the lowest of the reset, ramp and hold loops
+     - oa1_stability
+   * - m4
+     - stage 2's coupled input leaves the rails when stage 1 saturates
+     - minor
+     - capacitive attenuation of the coupled node keeps it inside the rails
+     - comparator block bench
+   * - m5
+     - leakage on X, Y and the auto-zero switches at fast_hot
+     - minor
+     - counted in the corner code budget
+     - dc_error at fast_hot
+   * - m6
+     - crossover current at mid-rail in auto-zero
+     - minor
+     - output gated; stage currents set by bias units
+     - power row
+   * - m7
+     - codes pair with the input of the period before; no conversion in the
+       first period after reset
+     - minor
+     - pairing stated; first VALID one period after release
+     - adc bench pairing; logic bench
+   * - m8
+     - the end error budget cannot meet the 4 mV stretch row
+     - minor
+     - stretch row printed
+     - ramp_end_error_stretch
+   * - m9
+     - injection at ff and 1.98 V, and G leakage
+     - minor
+     - dummies on q_share and preset, long preset switch
+     - ramp_end_error at fast_hot
+   * - m10
+     - OA1's lag after ramp_on offsets every code
+     - minor
+     - LAT measured end to end; the lag is constant once settled (77 ns at
+       tt), settling within one clock is not met (0.6 LSB after one clock)
+     - dc_error rows; model DNL: not yet built
+   * - m11
+     - C1/C2 mismatch is the largest gain error of a real part and no row
+       samples it
+     - minor
+     - make target with mismatch samples of whole conversions
+     - not yet built
+   * - m12
+     - the model's transistor comparison was not in the CPU budget
+     - minor
+     - clock-free transistor run of the same inputs
+     - not yet built
+   * - S1
+     - a comparator lag of 8 clocks compresses code 1 to 3.6 LSB and makes
+       code 1022 0.44 LSB wide, while a constant-delay model passes INL and
+       DNL
+     - serious
+     - the trip delay is to be measured on transistors near both ramp ends
+       (codes 1 to 20 and 1003 to 1022) at each corner and used in the
+       model's INL and DNL, with a lag limit set from those rows
+     - not yet built (model); listed in signoff/pending
+   * - S2
+     - released with TEST high, the loop adapts on every second ramp only and
+       a good part reads 0 at VREF_LAST at slow_cold
+     - serious
+     - after a release, test mode converts VREF_INIT alone until 16 ramps
+       have been tracked and shared (the first VREF_LAST conversion is ramp
+       18), then alternates
+     - logic bench case: reset release with TEST high

@@ -1,0 +1,221 @@
+# ----------------------------------------------------------------------------
+# test_measure.py  known answers for the bench figures
+# ----------------------------------------------------------------------------
+
+import cmath
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import measure  # noqa: E402
+
+cases = Path(__file__).resolve().parent / "cases"
+
+
+# ----------------------------------------------------------------------------
+# Samples and worst values
+# ----------------------------------------------------------------------------
+
+def test_samples_last_value_wins():
+    text = "a = 1.0\nb =  2e-3 at=  1e-6\na = 3.5\n"
+    assert measure.read_samples(text, ["a", "b"]) == {"a": 3.5, "b": 2e-3}
+
+
+def test_samples_missing_name_fails():
+    with pytest.raises(measure.MeasureError, match="no sample for c"):
+        measure.read_samples("a = 1\n", ["a", "c"])
+
+
+def test_samples_failed_measure_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.read_samples("a = failed\n", ["a"])
+
+
+def test_worst_keeps_sign_in_both_orders():
+    assert measure.worst([1.0, -3.0, 2.0]) == -3.0
+    assert measure.worst([2.0, -3.0, 1.0]) == -3.0
+    assert measure.worst([-1.0, 4.0]) == 4.0
+    assert measure.worst([4.0, -1.0]) == 4.0
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.worst([])
+
+
+# ----------------------------------------------------------------------------
+# Ramp bench
+# ----------------------------------------------------------------------------
+
+def ramp_samples():
+    return measure.read_samples((cases / "ramp_samples.log").read_text(), measure.RAMP_SAMPLES)
+
+
+def test_ramp_known_figures():
+    figures = measure.ramp_figures(ramp_samples())
+    assert figures["end_error_mv"] == pytest.approx(1.5)
+    assert figures["adapt_error_mv"] == pytest.approx(0.3)
+    assert figures["loop_factor"] == pytest.approx(0.9)
+    assert figures["span_error_mv"] == pytest.approx(1.2)
+    assert figures["preset_gap_mv"] == pytest.approx(105.0)
+    assert figures["settled_vg_v"] == pytest.approx(0.445)
+    assert figures["q_min_v"] == pytest.approx(-0.1)
+
+
+def test_ramp_end_error_takes_the_low_ramp_in_either_order():
+    samples = ramp_samples() | {"vend18": 1.3970, "vend19": 1.4010, "vend20": 1.4020}
+    assert measure.ramp_figures(samples)["end_error_mv"] == pytest.approx(-3.0)
+    samples |= {"vend18": 1.4020, "vend20": 1.3970}
+    assert measure.ramp_figures(samples)["end_error_mv"] == pytest.approx(-3.0)
+
+
+def test_ramp_loop_factor_tells_half_from_whole():
+    samples = ramp_samples() | {"vend22": 1.4012 + 0.01}
+    assert measure.ramp_figures(samples)["loop_factor"] == pytest.approx(0.5)
+    samples |= {"vend22": 1.4012 + 0.02}
+    assert measure.ramp_figures(samples)["loop_factor"] == pytest.approx(1.0)
+
+
+def test_ramp_without_step_fails():
+    with pytest.raises(measure.MeasureError, match="step"):
+        measure.ramp_figures(ramp_samples() | {"vlast21": 1.4})
+
+
+def test_ramp_missing_sample_fails():
+    with pytest.raises(measure.MeasureError, match="vg20"):
+        measure.read_samples("vend16 = 1.4\n", measure.RAMP_SAMPLES)
+
+
+# ----------------------------------------------------------------------------
+# Whole-channel bench
+# ----------------------------------------------------------------------------
+
+def adc_samples(codes):
+    lsb = 1.0 / 1024
+    samples = {"vref_init_v": 0.4, "vref_last_v": 1.4, "iavdd": -10e-6, "vdd_v": 1.8}
+    for n, ideal in zip(measure.ADC_DC, [51, 300, 512, 750, 972]):
+        samples[f"vin{n}"] = 0.4 + (ideal + 0.5) * lsb
+    for n, code in zip(measure.ADC_DC + [22, 23], codes):
+        samples[f"code{n}"] = code
+    return samples
+
+
+def test_adc_known_figures():
+    figures = measure.adc_figures(adc_samples([51, 301, 510, 750, 972, 3, 1020]), measure.ADC_DC, 22, 23)
+    assert figures["dc_error_lsb"] == 2
+    assert figures["test_init_code"] == 3
+    assert figures["test_last_code"] == 1020
+    assert figures["power_uw"] == pytest.approx(18.0)
+    assert figures["ideal19"] == 512
+
+
+def test_adc_worst_error_in_either_order():
+    low_first = measure.adc_figures(adc_samples([47, 300, 512, 750, 974, 0, 1023]), measure.ADC_DC, 22, 23)
+    high_first = measure.adc_figures(adc_samples([53, 300, 512, 750, 968, 0, 1023]), measure.ADC_DC, 22, 23)
+    assert low_first["dc_error_lsb"] == 4
+    assert high_first["dc_error_lsb"] == 4
+
+
+def test_adc_garbled_code_fails():
+    with pytest.raises(measure.MeasureError, match="not a code"):
+        measure.adc_figures(adc_samples([51.5, 300, 512, 750, 972, 0, 1023]), measure.ADC_DC, 22, 23)
+
+
+def test_adc_sinking_supply_fails():
+    samples = adc_samples([51, 300, 512, 750, 972, 0, 1023]) | {"iavdd": 10e-6}
+    with pytest.raises(measure.MeasureError, match="sinks"):
+        measure.adc_figures(samples, measure.ADC_DC, 22, 23)
+
+
+# ----------------------------------------------------------------------------
+# Loop benches
+# ----------------------------------------------------------------------------
+
+def loop(gain, poles, frequencies):
+    values = [gain / math.prod(1 + 1j * f / p for p in poles) for f in frequencies]
+    return list(frequencies), [v.real for v in values], [v.imag for v in values]
+
+
+def sweep(start=1.0, stop=1e9, points_per_decade=40):
+    decades = math.log10(stop / start)
+    return [start * 10 ** (k / points_per_decade) for k in range(int(decades * points_per_decade) + 1)]
+
+
+def exact_margin(gain, poles):
+    low, high = 1.0, 1e12
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if abs(gain / math.prod(1 + 1j * middle / p for p in poles)) > 1:
+            low = middle
+        else:
+            high = middle
+    return low, 180 - sum(math.degrees(math.atan(low / p)) for p in poles)
+
+
+def test_phase_margin_single_pole():
+    unity, margin = measure.phase_margin(*loop(1000, [1e3], sweep()))
+    assert unity == pytest.approx(1e6, rel=0.01)
+    assert margin == pytest.approx(90.06, abs=0.2)
+
+
+def test_phase_margin_two_poles():
+    poles = [1e3, 1e6]
+    unity, margin = measure.phase_margin(*loop(1000, poles, sweep()))
+    exact_unity, exact = exact_margin(1000, poles)
+    assert unity == pytest.approx(exact_unity, rel=0.01)
+    assert margin == pytest.approx(exact, abs=0.5)
+    assert 50 < margin < 53
+
+
+def test_phase_margin_three_poles_past_180():
+    poles = [1e2, 1e5, 2e5]
+    _, margin = measure.phase_margin(*loop(1e4, poles, sweep()))
+    _, exact = exact_margin(1e4, poles)
+    assert margin == pytest.approx(exact, abs=0.5)
+    assert margin < 0
+
+
+def test_phase_margin_swapped_sign_fails():
+    frequency, real, imaginary = loop(1000, [1e3], sweep())
+    with pytest.raises(measure.MeasureError, match="negative feedback"):
+        measure.phase_margin(frequency, [-x for x in real], [-y for y in imaginary])
+
+
+def test_phase_margin_sweep_above_dominant_pole():
+    poles = [10.0, 1e6]
+    unity, margin = measure.phase_margin(*loop(1e5, poles, sweep(start=1e3)))
+    _, exact = exact_margin(1e5, poles)
+    assert margin == pytest.approx(exact, abs=0.5)
+    frequency, real, imaginary = loop(1e5, poles, sweep(start=1e3))
+    with pytest.raises(measure.MeasureError, match="negative feedback"):
+        measure.phase_margin(frequency, [-x for x in real], [-y for y in imaginary])
+
+
+def test_phase_margin_without_crossing_fails():
+    with pytest.raises(measure.MeasureError, match="never falls"):
+        measure.phase_margin(*loop(1000, [1e3], sweep(stop=1e5)))
+
+
+def test_loop_table_garbled_fails():
+    with pytest.raises(measure.MeasureError, match="not a row"):
+        measure.read_table(cases / "garbled_loop.txt", 3)
+
+
+def test_loop_table_missing_fails(tmp_path):
+    with pytest.raises(OSError):
+        measure.read_table(tmp_path / "absent.txt", 3)
+
+
+def test_lowest_loop_is_reported(tmp_path):
+    for name, poles in [("fast", [1e3, 1e7]), ("slow", [1e3, 1e6])]:
+        frequency, real, imaginary = loop(1000, poles, sweep())
+        rows = "\n".join(f"{f:.8e} {x:.8e} {y:.8e}" for f, x, y in zip(frequency, real, imaginary))
+        (tmp_path / f"{name}.txt").write_text(rows + "\n")
+    figures = measure.loop_figures(tmp_path, ["fast", "slow"])
+    assert figures["phase_margin_deg"] == pytest.approx(figures["pm_slow_deg"])
+    figures = measure.loop_figures(tmp_path, ["slow", "fast"])
+    assert figures["phase_margin_deg"] == pytest.approx(figures["pm_slow_deg"])
+    assert figures["pm_fast_deg"] > figures["pm_slow_deg"]
