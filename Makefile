@@ -4,7 +4,7 @@
 
 PYTHON  ?= python3
 BUILD   := build
-LAT     ?= 3
+LAT     ?= 7
 
 .PHONY: all rtl test clean
 
@@ -16,6 +16,7 @@ clean:
 # ----------------------------------------------------------------------------
 # Logic
 # ----------------------------------------------------------------------------
+# LAT must equal the default of adc_ctrl.sv; another value builds a trial copy.
 
 .PHONY: logic
 

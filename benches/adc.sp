@@ -125,6 +125,7 @@ Rcode code 0 1meg
 .csparam vdd={vdd}
 
 .control
+set num_threads=1
 save v(code) v(valid) v(test_last) v(vin) v(vref_init) v(vref_last) i(vavdd)
 tran 20n $&tend 0 100n
 
@@ -141,6 +142,7 @@ while n <= 23
 end
 let tv = t0 + (21*1124 + 1074.5)*tick
 meas tran valid21 find v(valid) at=$&tv
+let tv = t0 + (21*1124 + 600)*tick
 meas tran vref_init_v find v(vref_init) at=$&tv
 meas tran vref_last_v find v(vref_last) at=$&tv
 

@@ -52,6 +52,7 @@ Cload   comp 0 10f
 * ----------------------------------------------------------------------------
 
 .control
+set num_threads=1
 save v(x) v(gate)
 ac dec 50 100 1g
 let stage1 = -v(x)/v(gate)

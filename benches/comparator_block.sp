@@ -3,7 +3,7 @@
 .include cells/bias.spice
 .include cells/comparator.spice
 
-.option num_threads=1
+
 
 * ----------------------------------------------------------------------------
 * Timing, counts of a 20 MHz clock
@@ -110,12 +110,14 @@ XVDD    in_vdd_s   ramp_s init_s last_s comp_vdd   sample sample_b hold hold_b
 +       az1 az1_b az2 az2_b en en_b on off avdd slice
 
 * ----------------------------------------------------------------------------
-* Trip delay against the ideal crossing, node ranges, supply current
+* Samples: trip times, node ranges, supply current; benches/measure.py turns
+* them into delays against the ideal crossing
 * ----------------------------------------------------------------------------
 * Only the second period counts: its auto-zero starts at 56.25 us and its
 * count 0 falls at 58.75 us.
 
 .control
+set num_threads=1
 save v(avdd) v(comp_c1) v(comp_c2) v(comp_c512) v(comp_c1021) v(comp_c1022) v(comp_gnd)
 + v(comp_vdd) i(v.xc512.vsense)
 + v(xc1.xcmp.xstage2.coupled) v(xc2.xcmp.xstage2.coupled) v(xc512.xcmp.xstage2.coupled)
@@ -123,22 +125,12 @@ save v(avdd) v(comp_c1) v(comp_c2) v(comp_c512) v(comp_c1021) v(comp_c1022) v(co
 + v(xgnd.xcmp.xstage2.coupled) v(xvdd.xcmp.xstage2.coupled) v(xgnd.xcmp.x) v(xvdd.xcmp.x)
 tran 1n 112.5u 0 10n
 
-let clock = 50n
-let start = 58.75u
-let half  = v(avdd)[0]/2
-meas tran trip_c1    when v(comp_c1)=half    rise=1 from=58.75u
-meas tran trip_c2    when v(comp_c2)=half    rise=1 from=58.75u
-meas tran trip_c512  when v(comp_c512)=half  rise=1 from=58.75u
-meas tran trip_c1021 when v(comp_c1021)=half rise=1 from=58.75u
-meas tran trip_c1022 when v(comp_c1022)=half rise=1 from=58.75u
-let delay_code1_clk    = (trip_c1    - start)/clock - 1
-let delay_code2_clk    = (trip_c2    - start)/clock - 2
-let delay_code512_clk  = (trip_c512  - start)/clock - 512
-let delay_code1021_clk = (trip_c1021 - start)/clock - 1021
-let delay_code1022_clk = (trip_c1022 - start)/clock - 1022
-compose delays values $&delay_code1_clk $&delay_code2_clk $&delay_code512_clk
-+ $&delay_code1021_clk $&delay_code1022_clk
-let delay_spread_clk = vecmax(delays) - vecmin(delays)
+let half = v(avdd)[0]/2
+meas tran trip_c1    when v(comp_c1)=$&half    rise=1 from=58.75u
+meas tran trip_c2    when v(comp_c2)=$&half    rise=1 from=58.75u
+meas tran trip_c512  when v(comp_c512)=$&half  rise=1 from=58.75u
+meas tran trip_c1021 when v(comp_c1021)=$&half rise=1 from=58.75u
+meas tran trip_c1022 when v(comp_c1022)=$&half rise=1 from=58.75u
 
 meas tran c1_min    min v(xc1.xcmp.xstage2.coupled)    from=56.25u to=112.5u
 meas tran c2_min    min v(xc2.xcmp.xstage2.coupled)    from=56.25u to=112.5u
@@ -154,11 +146,6 @@ meas tran c1021_max max v(xc1021.xcmp.xstage2.coupled) from=56.25u to=112.5u
 meas tran c1022_max max v(xc1022.xcmp.xstage2.coupled) from=56.25u to=112.5u
 meas tran gnd_max   max v(xgnd.xcmp.xstage2.coupled)   from=56.25u to=112.5u
 meas tran vdd_max   max v(xvdd.xcmp.xstage2.coupled)   from=56.25u to=112.5u
-compose lows  values $&c1_min $&c2_min $&c512_min $&c1021_min $&c1022_min $&gnd_min $&vdd_min
-compose highs values $&c1_max $&c2_max $&c512_max $&c1021_max $&c1022_max $&gnd_max $&vdd_max
-let coupled_min_v = vecmin(lows)
-let coupled_max_v = vecmax(highs)
-
 meas tran g1    max v(comp_c1)    from=56.3u to=58.74u
 meas tran g2    max v(comp_c2)    from=56.3u to=58.74u
 meas tran g512  max v(comp_c512)  from=56.3u to=58.74u
@@ -166,19 +153,13 @@ meas tran g1021 max v(comp_c1021) from=56.3u to=58.74u
 meas tran g1022 max v(comp_c1022) from=56.3u to=58.74u
 meas tran ggnd  max v(comp_gnd)   from=56.3u to=58.74u
 meas tran gvdd  max v(comp_vdd)   from=56.3u to=58.74u
-compose gated values $&g1 $&g2 $&g512 $&g1021 $&g1022 $&ggnd $&gvdd
-let comp_gated_max_v = vecmax(gated)
-
 meas tran x_max_v max v(xgnd.xcmp.x) from=56.25u to=112.5u
 meas tran x_min_v min v(xvdd.xcmp.x) from=56.25u to=112.5u
 
 meas tran idd_period avg i(v.xc512.vsense) from=56.25u to=112.45u
 meas tran idd_zero   avg i(v.xc512.vsense) from=57.2u  to=58.2u
-let idd_mean_ua = idd_period*1e6
-let idd_az_ua   = idd_zero*1e6
-
-print delay_code1_clk delay_code2_clk delay_code512_clk delay_code1021_clk
-+ delay_code1022_clk delay_spread_clk
-print coupled_min_v coupled_max_v comp_gated_max_v x_min_v x_max_v idd_mean_ua idd_az_ua
+let start_s = 58.75u
+let clock_s = 50n
+print start_s clock_s
 .endc
 .end

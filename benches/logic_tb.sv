@@ -6,7 +6,7 @@
 
 module logic_tb;
 
-  parameter int LAT = 3;
+  parameter int LAT = 7;
 
   // --------------------------------------------------------------------------
   // Clock and device

@@ -144,6 +144,45 @@ ADC_SAMPLES = ["vref_init_v", "vref_last_v", "iavdd", "vdd_v",
 
 
 # ----------------------------------------------------------------------------
+# Comparator block bench
+# ----------------------------------------------------------------------------
+
+COMPARATOR_CODES = [1, 2, 512, 1021, 1022]
+COMPARATOR_SLICES = ["c1", "c2", "c512", "c1021", "c1022", "gnd", "vdd"]
+COMPARATOR_SAMPLES = ["start_s", "clock_s", "idd_period", "idd_zero", "x_min_v", "x_max_v",
+                      *[f"trip_c{code}" for code in COMPARATOR_CODES],
+                      *[f"{name}_{end}" for name in COMPARATOR_SLICES for end in ("min", "max")],
+                      *[f"g{name[1:] if name[0] == 'c' else name}" for name in COMPARATOR_SLICES]]
+
+
+def comparator_figures(samples):
+    """Trip delay of each code against its ideal crossing, in clocks, and node ranges."""
+    s = samples
+    if s["clock_s"] <= 0:
+        raise MeasureError("clock period is not positive")
+    figures = {}
+    for code in COMPARATOR_CODES:
+        delay = (s[f"trip_c{code}"] - s["start_s"]) / s["clock_s"] - code
+        if delay < 0:
+            raise MeasureError(f"code {code} tripped before its crossing")
+        figures[f"delay_code{code}_clk"] = delay
+    delays = [figures[f"delay_code{code}_clk"] for code in COMPARATOR_CODES]
+    if s["idd_period"] <= 0 or s["idd_zero"] <= 0:
+        raise MeasureError("the comparator supply current is not positive")
+    figures |= {
+        "delay_spread_clk": max(delays) - min(delays),
+        "coupled_min_v":    min(s[f"{name}_min"] for name in COMPARATOR_SLICES),
+        "coupled_max_v":    max(s[f"{name}_max"] for name in COMPARATOR_SLICES),
+        "comp_gated_max_v": max(s[f"g{name[1:] if name[0] == 'c' else name}"] for name in COMPARATOR_SLICES),
+        "x_min_v":          s["x_min_v"],
+        "x_max_v":          s["x_max_v"],
+        "idd_mean_ua":      s["idd_period"] * 1e6,
+        "idd_az_ua":        s["idd_zero"] * 1e6,
+    }
+    return figures
+
+
+# ----------------------------------------------------------------------------
 # Loop benches
 # ----------------------------------------------------------------------------
 
@@ -187,7 +226,7 @@ def loop_figures(folder, names):
 
 def main(arguments):
     if len(arguments) < 1:
-        raise MeasureError("usage: measure.py ramp|adc|loop NAME... [FOLDER]")
+        raise MeasureError("usage: measure.py ramp|adc|comparator|loop NAME...")
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     kind = arguments[0]
     if kind == "ramp":
@@ -195,6 +234,8 @@ def main(arguments):
     elif kind == "adc":
         samples = read_samples((folder / "run.log").read_text(), ADC_SAMPLES)
         figures = adc_figures(samples, ADC_DC, ADC_TEST_INIT, ADC_TEST_LAST)
+    elif kind == "comparator":
+        figures = comparator_figures(read_samples((folder / "run.log").read_text(), COMPARATOR_SAMPLES))
     elif kind == "loop":
         figures = loop_figures(folder, arguments[1:])
     else:

@@ -140,6 +140,7 @@ Vq        q_src  0  0.5
 * Analysis; benches/measure.py takes the margins from the written loop gains
 * ----------------------------------------------------------------------------
 .control
+set num_threads=1
 save v(gate_rst) v(sum_rst) i(vp_rst) v(gate_ramp) v(sum_ramp) i(vp_ramp) v(gate_hold) v(sum_hold) i(vp_hold)
 
 * voltage injection

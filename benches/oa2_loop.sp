@@ -53,6 +53,7 @@ Cw_q   q   0 10f
 * ----------------------------------------------------------------------------
 
 .control
+set num_threads=1
 save v(out) v(fb) i(vinject)
 ac dec 40 10 100meg
 set voltage = $curplot

@@ -99,6 +99,7 @@ Rx x vcmp 100meg
 
 * Samples only; benches/measure.py turns them into the figures.
 .control
+set num_threads=1
 save v(ramp) v(xcore.q) v(xcore.g) v(vref_last) v(vpreset)
 tran 10n $&tend 0 200n
 

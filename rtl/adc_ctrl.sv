@@ -4,8 +4,10 @@
 
 `timescale 1ns/1ps
 
+// LAT is fixed from the whole-channel run at tt: the mid-code input of code 51
+// gave its first synchronised high count at k = 58.
 module adc_ctrl #(
-  parameter int LAT = 3
+  parameter int LAT = 7
 ) (
   input  logic       clk,
   input  logic       rst_n,

@@ -131,6 +131,50 @@ def test_adc_sinking_supply_fails():
 
 
 # ----------------------------------------------------------------------------
+# Comparator block bench
+# ----------------------------------------------------------------------------
+
+def comparator_samples(delays):
+    samples = {"start_s": 58.75e-6, "clock_s": 50e-9, "idd_period": 2.4e-6, "idd_zero": 2.9e-6,
+               "x_min_v": 0.15, "x_max_v": 1.5}
+    for code, delay in zip(measure.COMPARATOR_CODES, delays):
+        samples[f"trip_c{code}"] = 58.75e-6 + (code + delay) * 50e-9
+    for k, name in enumerate(measure.COMPARATOR_SLICES):
+        samples[f"{name}_min"] = 0.5 + 0.01 * k
+        samples[f"{name}_max"] = 1.2 - 0.01 * k
+    for name in ["g1", "g2", "g512", "g1021", "g1022", "ggnd", "gvdd"]:
+        samples[name] = 1e-4
+    return samples
+
+
+def test_comparator_delays_in_clocks():
+    figures = measure.comparator_figures(comparator_samples([2.8, 2.9, 2.85, 2.5, 2.6]))
+    assert figures["delay_code1_clk"] == pytest.approx(2.8)
+    assert figures["delay_code1022_clk"] == pytest.approx(2.6)
+    assert figures["delay_spread_clk"] == pytest.approx(0.4)
+    assert figures["coupled_min_v"] == pytest.approx(0.5)
+    assert figures["coupled_max_v"] == pytest.approx(1.2)
+    assert figures["idd_mean_ua"] == pytest.approx(2.4)
+
+
+def test_comparator_spread_in_either_order():
+    first = measure.comparator_figures(comparator_samples([1.0, 2.0, 2.0, 2.0, 3.5]))
+    second = measure.comparator_figures(comparator_samples([3.5, 2.0, 2.0, 2.0, 1.0]))
+    assert first["delay_spread_clk"] == pytest.approx(2.5)
+    assert second["delay_spread_clk"] == pytest.approx(2.5)
+
+
+def test_comparator_early_trip_fails():
+    with pytest.raises(measure.MeasureError, match="before its crossing"):
+        measure.comparator_figures(comparator_samples([2.0, -1.5, 2.0, 2.0, 2.0]))
+
+
+def test_comparator_missing_trip_fails():
+    with pytest.raises(measure.MeasureError, match="trip_c512"):
+        measure.read_samples("trip_c1 = 5e-5\n", measure.COMPARATOR_SAMPLES)
+
+
+# ----------------------------------------------------------------------------
 # Loop benches
 # ----------------------------------------------------------------------------
 

@@ -1,0 +1,140 @@
+..
+   --------------------------------------------------------------------------
+   datasheet.rst  ramp ADC channel datasheet
+   --------------------------------------------------------------------------
+
+=========================================================
+10-bit self-compensating single-slope ADC channel, SKY130
+=========================================================
+
+1. Description
+==============
+
+The channel converts one image-sensor column voltage from 0.4 to 1.4 V into
+a 10-bit code with a single rising ramp and a 20 MHz counter. An integrator
+(OA1) holds its summing node at VREF_INIT while a cascoded weak-inversion
+nfet_01v8 sink draws about 98 nA from it, so the ramp rises 1 V across CR in
+1024 clocks. After each ramp, the error network samples the held ramp end on
+Cf against the OA2 output, moves Cf's far plate to VREF_LAST and shares the
+charge onto Cg. The follower OA2 drives the sink gate from Cg, so the ramp
+end settles at VREF_LAST plus OA2's offset over process, supply and
+temperature with no trim. In weak inversion the loop factor
+a = gm*Tramp/CR * Cf/(Cf+Cg) equals the ramp swing over n*UT times the
+capacitor ratio, so it is set by Cf/(Cf+Cg) = 4/97.
+
+A continuous-time comparator sums the input and the ramp on node X through
+C1 = C2, auto-zeroes both of its stages before every ramp, and trips at one
+X level, so its offset and the ramp's start level cancel. The logic captures
+the first synchronised trip count k and gives CODE = k - LAT, clipped to 0 to
+1023. In test mode the input switch converts VREF_INIT and VREF_LAST in
+turn, so a tester checks each part's ramp from two codes.
+
+2. Pins
+=======
+
+The channel pins are listed below. Analog and logic supplies are separate
+pins at the same voltage.
+
+===========  =========  ====================================================
+Pin          Direction  Function
+===========  =========  ====================================================
+AVDD, AVSS   supply     analog supply, 1.62 to 1.98 V
+DVDD, DVSS   supply     logic and phase-driver supply, same range
+VIN          input      column voltage, converted from 0.4 to 1.4 V
+VREF_INIT    input      ramp start, 0.4 V
+VREF_LAST    input      ramp end target, 1.4 V
+VPRESET      input      level written to Cg while RST_N is low, 0.335 V
+IBIAS        input      1 uA bench current into the channel
+CLK          input      20 MHz conversion clock
+RST_N        input      asynchronous reset, low for at least 64 clocks at
+                        power-up
+TEST         input      test mode
+CODE[9:0]    output     conversion result
+VALID        output     one clock high when CODE is new
+TEST_LAST    output     high when CODE came from VREF_LAST in test mode
+===========  =========  ====================================================
+
+3. Operation
+============
+
+3.1 Conversion sequence
+-----------------------
+
+The counter runs from 0 to 1123, so a conversion takes 56.2 us (17.8 kS/s).
+The table gives the switch phases by count. Edges that must not overlap are a
+whole clock apart.
+
+=============  =============================================================
+Count          Action
+=============  =============================================================
+0              ramp_on rises, the comparator output and synchroniser are
+               released
+0 to 1073      the first synchronised trip count k gives CODE = k - LAT
+1024           ramp_on falls and the ramp holds its end (1036 in the
+               VREF_LAST test conversion)
+1025, 1026     q_track closes, then p_track
+1072, 1073     q_track opens, then p_track
+1074           ramp_rst, p_ref, az1 and az2 close, hold_ref and q_hold open,
+               COMP is gated low, CODE and VALID update
+1075           q_share and sample (or sel_init, sel_last) close
+1106, 1107     q_share opens, then p_ref opens and q_hold closes
+1110           ramp_rst opens
+1114, 1115     az1 opens (the input is sampled), then az2
+1116, 1117     sample opens, then hold_ref closes
+=============  =============================================================
+
+The input held at count 1114 is converted by the next ramp, and its code
+appears at that period's count 1074. No trip reads 1023. LAT is fixed in the
+logic from the end-to-end run at tt with the mid-code input of code 51.
+
+3.2 Reset
+---------
+
+RST_N low opens every switch at once. On the second clock edge after it the
+synchronised reset closes preset, ramp_rst, p_ref, q_share, az1 and az2, so
+Cg, Q and the ramp are written to VPRESET and VREF_INIT. At the synchronised
+release preset opens and the sequence restarts at count 1074. The first
+VALID comes one full period later. The loop then adapts from VPRESET, which
+sits 30 mV below the lowest settled gate voltage, within 16 ramps.
+
+3.3 Test mode
+-------------
+
+With TEST high the conversions alternate between VREF_INIT and VREF_LAST,
+starting with VREF_INIT. After a reset, VREF_INIT alone is converted until 16
+ramps have been tracked and shared, so a part released with TEST high adapts
+fully before its first VREF_LAST code. The VREF_LAST conversion runs the
+ramp 12 counts longer and skips the track and share, so the gate voltage is
+left alone. Its code is k - LAT like any other and no trip reads 0, so a
+ramp ending high reads low by its error, a ramp ending more than 12 LSB low
+reads 0, and a comparator that trips at once reads 0 in both test codes.
+
+4. Blocks
+=========
+
+Each block is one SPICE subcircuit in cells/. The table gives the blocks
+with their supply current at tt.
+
+=================  =========================================================  ==========
+Block              Contents                                                   AVDD (uA)
+=================  =========================================================  ==========
+bias               IBIAS diode (four W=1 L=4 units), 0.25 uA pfet units,      1.0 + 0.75
+                   vcasc and vcmp branches
+oa1                two-stage Miller amplifier, lvt PMOS pair W=20 L=8,        5.0
+                   Rz 123 kOhm poly, Cc 0.4 pF MIM
+ramp_source        nfet_01v8 W=25 L=8 sink (200 um2), steered W=5 L=1         0.1
+                   cascodes
+error_network      p_track, q_track, p_ref, q_share T-switch with q_hold,     0
+                   preset, dummies on q_share and preset
+oa2                five-transistor follower, lvt PMOS pair W=20 L=8, lvt      1.0
+                   NMOS mirror W=4 L=20
+ramp_core          the blocks above, CR 24, Cf 4 and Cg 93 units of           
+                   cap_mim_m3_1 10 x 10 um
+comparator         input switch, C1 = C2 = 5 units, stage 1 with a sampled    2.4
+                   reference, AC-coupled stage 2, threshold stage, gated
+                   output NOR
+phase_driver       inverter pair giving each switch phase and its             DVDD
+                   complement
+adc_ctrl.sv        conversion FSM, 11-bit counter, synchronisers, test        DVDD
+                   sequence
+=================  =========================================================  ==========
