@@ -138,3 +138,51 @@ phase_driver       inverter pair giving each switch phase and its             DV
 adc_ctrl.sv        conversion FSM, 11-bit counter, synchronisers, test        DVDD
                    sequence
 =================  =========================================================  ==========
+
+5. Characteristics
+==================
+
+The figures below come from one ``signoff run signoff/adc_channel.toml`` on
+2026-12-21, on the schematic with estimated wire loads (no block is drawn
+yet). Mismatch figures give the range of 10 fixed-seed samples. The ideal
+code of an input is floor((VIN - VREF_INIT) / LSB) with LSB = 1 V / 1024, and
+the five DC inputs sit mid-code at codes 51, 300, 512, 750 and 972.
+
+=============================  ==============  =============  =============  =============
+Figure                         Limit           tt             slow_cold      fast_hot
+=============================  ==============  =============  =============  =============
+Ramp end error (mV)            -10 to 10       -1.24 to 2.02  -2.53 to 0.84  0.25 to 3.68
+Adaptation in 16 ramps (mV)    at most 2       below 0.001    below 0.001    below 0.001
+Loop factor                    0.5 to 1.5      0.982          1.207          0.834
+Settled gate voltage (V)                       0.4445         0.5314         0.3656
+Span error (mV)                                0.71           -0.19          2.48
+DC code error (LSB)            3 (tt), 12      2              1              4
+Codes of the DC inputs                         51 299 511     51 299 511     51 299 510
+                                               748 970        749 971        747 968
+Test code, VREF_INIT           0 to 12         0              0              0
+Test code, VREF_LAST           1011 to 1023    1021           1023           1020
+Analog power (uW)              at most 30      18.4           15.7           21.0
+OA1 phase margin (deg)         at least 60     76.1           83.1           66.7
+OA2 phase margin (deg)         at least 60     76.0           77.4           74.9
+Comparator stage 1 margin      at least 60     93.0           93.4           93.8
+(deg)
+=============================  ==============  =============  =============  =============
+
+The comparator block bench, run with ``signoff sim`` on the same tree (not
+part of ``signoff run``, since no row uses it), gave a trip 2.5 to 2.9 clocks
+after the ideal crossing over codes 1 to 1022 at tt, with a spread of 0.43
+clock. The plots below come from doc/plots.py, which runs the ramp and OA1
+loop benches at tt on the schematic.
+
+.. image:: ramp_adaptation.png
+
+.. image:: oa1_loop.png
+
+6. Verification status
+======================
+
+The INL, DNL and noise rows, and the model's agreement with the transistors,
+come from a Python model that is not built yet. The OpenROAD flow of the
+logic, the layout of ramp_core, the four planted faults and the corner
+crossings outside CI are not built either. Each stands in signoff/pending
+with its reason.

@@ -86,16 +86,66 @@ named, with the kit's combined models.
    With the body at the source the pair had 0.08 V across it at ff and 5 mV
    of offset. The body is at AVDD.
 
-5. Logic
+5. Comparator
+=============
+
+5.1 Low codes tripped at once
+   An lvt stage 2 sat about 0.4 V from the output gate's threshold, which is
+   1.8 mV at X, so a 2 LSB input tripped at count 0. Stage 2 is now a
+   regular PMOS common-source stage, followed by a threshold stage built from
+   the same units, so the output switches at stage 2's own auto-zero level.
+
+5.2 Coupled node beyond the rails
+   Closing az1 puts X, up to 0.67 V above its auto-zero level, onto stage 1's
+   output, and the coupled input of stage 2 reached 2.1 V. Stage 2 now
+   auto-zeroes near mid-rail and Y works into an equal capacitor to AVSS,
+   which keeps the node 0.2 V inside the rails at slow_cold.
+
+5.3 Trip delay moved with the reference
+   Stage 2 sinks in triode coupled into nbias, which moved pbias and so vcmp
+   by about 1.35 mV before every trip, and the delay varied by 1.6 clocks.
+   Stage 1 now takes vcmp through a switch that copies az1 and holds it on 10
+   MIM units during the conversion, and the sinks are smaller.
+
+5.4 az2 leakage at fast_hot
+   An NMOS az2 switch leaked 4 to 5 pA at VGS = 0 and pulled the coupled node
+   toward the trip by 2.5 clocks. az2 is a two-device series switch whose
+   middle node is pulled to AVDD while open. Most of the remaining leakage is
+   ngspice's default gmin (1 pS) across the node's junctions, which sign-off
+   uses as it is.
+
+5.5 az2 injection at slow_cold
+   az2 left -8 mV on the coupled node and code 1 tripped at count 0. The
+   switch and its dummy were resized, leaving -0.6 to +2.1 mV over the
+   corners.
+
+6. Logic
 ========
 
-5.1 An input band on the bridge clocks the logic twice
+6.1 An input band on the bridge clocks the logic twice
    adc_bridge with in_low below in_high passes 0, X, 1 to Icarus, which sees
    two rising edges. The ramp lasted 757 clocks instead of 1024. The bridge
    has one threshold (in_low = in_high).
 
-5.2 Reset set closing while RST_N is low
+6.2 Reset set closing while RST_N is low
    The set must close on the second edge after RST_N falls, so RST_N cannot
    clear it. A clear of RST_N and the first synchroniser flop had a removal
    hazard on short resets. The clear is a one-edge pulse from the
    synchronised reset and a copy of it one edge later.
+
+7. Open items
+=============
+
+7.1 OA1 settling after ramp_on
+   The ramp deviates from its settled line by -0.6 LSB at tt and -0.9 LSB at
+   ff one clock after ramp_on (OA1's design runs, outside the repository), so
+   the plan's settling within one clock is not met. The lag is constant once
+   settled (77 ns at tt) and LAT absorbs it; the bend at the lowest codes
+   belongs to the model's DNL, which is not built yet. Roughly twice the
+   output-stage current would be needed.
+
+7.2 Comparator delay
+   The comparator trips 2.2 to 3.5 clocks after the ideal crossing, with a
+   spread of 0.4 clock over codes 1 to 1022 at tt and 0.9 clock at fast_hot
+   (comparator_block bench). The trip delay near both ramp ends is yet to be
+   carried into the model's INL and DNL.
