@@ -3,8 +3,6 @@
 .include cells/bias.spice
 .include cells/comparator.spice
 
-
-
 * ----------------------------------------------------------------------------
 * Timing, counts of a 20 MHz clock
 * ----------------------------------------------------------------------------

@@ -113,7 +113,9 @@ reads 0, and a comparator that trips at once reads 0 in both test codes.
 =========
 
 Each block is one SPICE subcircuit in cells/. The table gives the blocks
-with their supply current at tt.
+with their supply current at tt. Bias, OA1, OA2 and the sink carry their
+design currents; the comparator's is the mean over a period from the
+comparator_block bench (``signoff sim``, tt, schematic).
 
 =================  =========================================================  ==========
 Block              Contents                                                   AVDD (uA)

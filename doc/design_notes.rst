@@ -9,7 +9,13 @@ Design notes of the ramp ADC channel
 
 Each note gives a failure met while the first circuit was built, its cause
 and the fix that was taken. Figures are from schematic runs at the corner
-named, with the kit's combined models.
+named, with the kit's combined models. Most of them come from single-block
+design runs in plain ngspice that are not part of the repository (OA1 in
+4.x and 7.1, the comparator in 5.x, the bias and follower operating points in
+1.x and 2.x), so they will not be reproduced by a bench here. The figures of
+3.1 come from copies of benches/ramp.sp run with an ideal stand-in for OA1
+before OA1 was built, and those of 7.2 from
+``signoff sim`` of the comparator_block bench.
 
 1. Device models
 ================

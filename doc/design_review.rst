@@ -15,6 +15,9 @@ specification and the plan, and a second reading of the changed plan found
 R8 and R9. A later reading of the plan found S1 and S2. The table gives each
 finding with its failing case, its severity, the fix and the test or run
 that covers it. "Not yet built" marks a cover that comes with a later part.
+Figures in the table come from the ``signoff run`` of 2026-12-21 on the
+schematic that README.md names, except the OA1 settling figures, which come
+from OA1's design runs outside the repository.
 
 .. list-table::
    :header-rows: 1
