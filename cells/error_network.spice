@@ -43,10 +43,4 @@ XMN_QH mid q_hold VPRESET AVSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.14
 XMN_PS  G preset   VPRESET AVSS sky130_fd_pr__nfet_01v8 W=1   L=2 nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58
 XMN_PSD G preset_b G       AVSS sky130_fd_pr__nfet_01v8 W=0.5 L=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* wire load estimates
-Cw_p    P    AVSS 10f
-Cw_q    Q    AVSS 10f
-Cw_mid  mid  AVSS 3f
-Cw_g    G    AVSS 20f
-
 .ends error_network

@@ -2,7 +2,7 @@
 * oa1.spice  two-stage Miller integrator amplifier
 * ----------------------------------------------------------------------------
 * Diffusions are 0.29 um long (one contact row), so ad = as = 0.29*W and
-* pd = ps = 2*(W + 0.29). Wire loads are estimates until the block is drawn.
+* pd = ps = 2*(W + 0.29).
 
 .subckt oa1 inp inn out pbias AVDD AVSS
 
@@ -58,15 +58,5 @@ XSOURCE16 out   pbias AVDD  AVDD  sky130_fd_pr__pfet_01v8     W=2  L=2 nf=1 ad=0
 XRZ       n1    nz    AVSS        sky130_fd_pr__res_high_po   W=0.35 L=123
 * 400 fF sets the unity-gain frequency near 4 MHz in the reset loop
 XCC       nz    out               sky130_fd_pr__cap_mim_m3_1  W=14 L=14 MF=1
-
-* wire load estimates
-* out includes the bottom plate of XCC (met3 over substrate, 5 fF)
-Cw_inp    inp   AVSS  5f
-Cw_inn    inn   AVSS  5f
-Cw_tail   tail  AVSS  10f
-Cw_n1     n1    AVSS  5f
-Cw_n2     n2    AVSS  5f
-Cw_nz     nz    AVSS  3f
-Cw_out    out   AVSS  15f
 
 .ends oa1

@@ -26,9 +26,4 @@ XMP_INN  out   inn  tail AVDD sky130_fd_pr__pfet_01v8_lvt W=20 L=8 nf=1 ad=5.8 a
 XMN_DIODE diode diode AVSS AVSS sky130_fd_pr__nfet_01v8_lvt W=4 L=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMN_OUT   out   diode AVSS AVSS sky130_fd_pr__nfet_01v8_lvt W=4 L=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* wire load estimates
-Cw_tail   tail   AVSS 10f
-Cw_diode  diode  AVSS 10f
-Cw_out    out    AVSS 20f
-
 .ends oa2

@@ -162,13 +162,4 @@ XCG091 G    AVSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
 XCG092 G    AVSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
 XCG093 G    AVSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
 
-* ----------------------------------------------------------------------------
-* Wire and bottom-plate load estimates, about 4 fF a unit on the bottom plate
-* ----------------------------------------------------------------------------
-
-Cw_ramp  RAMP  AVSS 130f
-Cw_sum   sum   AVSS 30f
-Cw_p     P     AVSS 20f
-Cw_gate  gate  AVSS 20f
-
 .ends ramp_core

@@ -22,9 +22,4 @@ XMN_RAMP_OFF gate_ramp ramp_on_b AVSS  AVSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15
 XMN_DUMP_ON  gate_dump ramp_on_b vcasc AVSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMN_DUMP_OFF gate_dump ramp_on   AVSS  AVSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* wire load estimates
-Cw_drain     drain     AVSS 10f
-Cw_gate_ramp gate_ramp AVSS 5f
-Cw_gate_dump gate_dump AVSS 5f
-
 .ends ramp_source
