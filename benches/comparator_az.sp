@@ -3,7 +3,6 @@
 .include cells/bias.spice
 .include cells/comparator.spice
 
-.param vdd=1.8
 .param vin=0.9 vref_init=0.4 vref_last=1.4 vstart=0.403
 
 * ----------------------------------------------------------------------------

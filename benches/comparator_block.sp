@@ -11,7 +11,6 @@
 * whose auto-zero starts from a real conversion, is measured. Count c of that
 * period falls at (1175 + c)*T.
 
-.param vdd=1.8
 .param T=50n edge=2n lsb={1/1024}
 .param vref_init=0.4 vref_last=1.4 vstart=0.403 vend={vstart+1024*lsb}
 

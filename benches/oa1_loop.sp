@@ -13,7 +13,6 @@ oa1_loop  OA1 phase margin in the reset, ramp and hold loops
 .include cells/oa1.spice
 
 
-.param vdd=1.8
 .param v_init=0.4  v_ramp=0.9  v_hold=1.4  i_sink=97.6n
 
 * ----------------------------------------------------------------------------

@@ -4,7 +4,6 @@
 .include cells/oa2.spice
 .include cells/ramp_source.spice
 
-.param vdd=1.8
 
 * ----------------------------------------------------------------------------
 * Supplies, bias and the settled gate voltage
@@ -25,7 +24,7 @@ Cg     g       0 19p
 * ----------------------------------------------------------------------------
 
 * A voltage source in series and a current source into the gate, run one
-* at a time and combined (Middlebrook's double injection), because the 160 um2
+* at a time and combined (Middlebrook's double injection), because the 640 um2
 * input gate loads the output node at the crossing.
 XOA2 g fb out pbias avdd 0 oa2
 Vinject fb out dc 0 ac 1
