@@ -19,6 +19,8 @@ LINE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})(?:\s|$)")
 
 ramp_span_v = 1.0
 adc_codes = 1024
+ramp_start_counts = 6
+fine_step_limit_s = 10e-9
 
 
 class MeasureError(Exception):
@@ -106,12 +108,61 @@ def ramp_figures(samples):
     }
 
 
+RAMP_LINEARITY_SAMPLES = ["vinit20", "vlast20", "fine_step_s",
+                          *[f"vcount{count}" for count in range(adc_codes)]]
+
+
+def ramp_linearity(counts, vref_init, vref_last):
+    """Start, DNL and INL of one ramp sampled at counts 0 to 1023, in LSB.
+
+    One LSB is (VREF_LAST - VREF_INIT)/1024. The line is the least-squares fit
+    to the samples at counts 6 to 1023, which leaves the start out of it. The
+    start is the worst distance from that line over counts 0 to 5, the DNL the
+    worst step between adjacent counts less one LSB, and the INL the worst
+    distance from the line over counts 0 to 1023. Each keeps its sign.
+    """
+    values = list(counts)
+    if len(values) != adc_codes:
+        raise MeasureError(f"{len(values)} ramp samples, expected {adc_codes}")
+    lsb = (vref_last - vref_init) / adc_codes
+    if lsb <= 0:
+        raise MeasureError("VREF_LAST is not above VREF_INIT")
+
+    fitted = range(ramp_start_counts, adc_codes)
+    mean_count = sum(fitted) / len(fitted)
+    mean_value = sum(values[count] for count in fitted) / len(fitted)
+    slope = (sum((count - mean_count) * (values[count] - mean_value) for count in fitted)
+             / sum((count - mean_count) ** 2 for count in fitted))
+    if slope <= 0:
+        raise MeasureError("the ramp does not rise")
+
+    distance = [(value - mean_value - slope * (count - mean_count)) / lsb
+                for count, value in enumerate(values)]
+    steps = [(values[count + 1] - values[count]) / lsb - 1 for count in range(adc_codes - 1)]
+    return {
+        "ramp_start_lsb": worst(distance[:ramp_start_counts]),
+        "ramp_dnl_lsb":   worst(steps),
+        "ramp_inl_lsb":   worst(distance),
+    }
+
+
+def ramp_linearity_figures(samples):
+    """Linearity of ramp 20, from samples taken with a fine enough time step."""
+    s = samples
+    if not 0 < s["fine_step_s"] <= fine_step_limit_s:
+        raise MeasureError(f"largest time step over the ramp start is {s['fine_step_s']:.3g} s, "
+                           f"outside 0 to {fine_step_limit_s:.3g} s")
+    counts = [s[f"vcount{count}"] for count in range(adc_codes)]
+    return ramp_linearity(counts, s["vinit20"], s["vlast20"])
+
+
 # ----------------------------------------------------------------------------
 # Whole-channel bench
 # ----------------------------------------------------------------------------
 
 def adc_figures(samples, dc_conversions, test_init, test_last):
-    """DC error of the mid-code inputs, the two test codes and the power."""
+    """DC error of the mid-code inputs, the two test codes, the power and the
+    spread of the held ramp end over the DC conversions."""
     s = samples
     lsb = (s["vref_last_v"] - s["vref_init_v"]) / adc_codes
     if lsb <= 0:
@@ -127,7 +178,9 @@ def adc_figures(samples, dc_conversions, test_init, test_last):
         errors.append(abs(s[f"code{n}"] - ideal))
     if s["iavdd"] >= 0:
         raise MeasureError("the AVDD source sinks current")
+    ends = [s[f"rampend{n}"] for n in dc_conversions]
     figures |= {
+        "end_spread_mv":  1e3 * (max(ends) - min(ends)),
         "dc_error_lsb":   max(errors),
         "test_init_code": s[f"code{test_init}"],
         "test_last_code": s[f"code{test_last}"],
@@ -140,7 +193,8 @@ ADC_DC = [17, 18, 19, 20, 21]
 ADC_TEST_INIT, ADC_TEST_LAST = 22, 23
 ADC_SAMPLES = ["vref_init_v", "vref_last_v", "iavdd", "vdd_v",
                *[f"code{n}" for n in ADC_DC + [ADC_TEST_INIT, ADC_TEST_LAST]],
-               *[f"vin{n}" for n in ADC_DC]]
+               *[f"vin{n}" for n in ADC_DC],
+               *[f"rampend{n}" for n in ADC_DC]]
 
 
 # ----------------------------------------------------------------------------
@@ -230,7 +284,9 @@ def main(arguments):
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     kind = arguments[0]
     if kind == "ramp":
-        figures = ramp_figures(read_samples((folder / "run.log").read_text(), RAMP_SAMPLES))
+        text = (folder / "run.log").read_text()
+        figures = ramp_figures(read_samples(text, RAMP_SAMPLES))
+        figures |= ramp_linearity_figures(read_samples(text, RAMP_LINEARITY_SAMPLES))
     elif kind == "adc":
         samples = read_samples((folder / "run.log").read_text(), ADC_SAMPLES)
         figures = adc_figures(samples, ADC_DC, ADC_TEST_INIT, ADC_TEST_LAST)

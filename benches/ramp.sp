@@ -1,4 +1,4 @@
-* ramp.sp  ramp_core adaptation, settled end error and loop factor
+* ramp.sp  ramp_core adaptation, end error, loop factor and linearity
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include cells/bias.spice
 .include cells/oa1.spice
@@ -12,7 +12,6 @@
 * Timing, counts of a 20 MHz clock; t0 puts count c of period n at t0+(n*1124+c)*T
 * ----------------------------------------------------------------------------
 
-.param vdd=1.8
 .param T=50n edge=2n period=1124
 .param release=3.2u t0={release-1074*T}
 .param vpreset=0.335 vref_init=0.4 vref_last=1.4 step=0.02
@@ -90,6 +89,17 @@ XC1_5 x vref_init sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
 Rx x vcmp 100meg
 
 * ----------------------------------------------------------------------------
+* Time points over the start of ramp 20
+* ----------------------------------------------------------------------------
+
+* The 200 ns maximum step interpolates straight across the first counts of a
+* ramp. The corners of this unloaded pulse, at 0, 15, 25 and 40 ns of every
+* count from count -1 to count 22, hold the step there under 10 ns.
+.param fine={t0+(20*period-1)*T}
+Vfine fine 0 PULSE(0 1 {fine} 15n 15n 10n 50n 23)
+Rfine fine 0 1meg
+
+* ----------------------------------------------------------------------------
 * Run and figures
 * ----------------------------------------------------------------------------
 
@@ -100,7 +110,7 @@ Rx x vcmp 100meg
 * Samples only; benches/measure.py turns them into the figures.
 .control
 set num_threads=1
-save v(ramp) v(xcore.q) v(xcore.g) v(vref_last) v(vpreset)
+save v(ramp) v(xcore.q) v(xcore.g) v(vref_last) v(vpreset) v(vref_init)
 tran 10n $&tend 0 200n
 
 * ramp ends in mid-hold, the start just before ramp_on, VG after the share
@@ -118,5 +128,23 @@ let tv = t0 + (20*1124 + 1123)*tick
 meas tran vg20 find v(xcore.g) at=$&tv
 meas tran vpreset_v find v(vpreset) at=$&tv
 meas tran qmin min v(xcore.q)
+
+* ramp 20 at every count, VREF_INIT at its start
+* Past count 22, find interpolates between time points up to 200 ns apart,
+* which the settled ramp allows.
+let n = 0
+while n < 1024
+  let tv = t0 + (20*1124 + n)*tick
+  meas tran vcount$&n find v(ramp) at=$&tv
+  let n = n + 1
+end
+let tv = t0 + 20*1124*tick
+meas tran vinit20 find v(vref_init) at=$&tv
+
+* largest time step over counts 0 to 21 of ramp 20
+let last = length(time) - 1
+let within = (time[1,last] gt tv) & (time[1,last] le tv + 21*tick)
+let fine_step_s = vecmax((time[1,last] - time[0,last-1])*within)
+print fine_step_s
 .endc
 .end

@@ -90,6 +90,119 @@ def test_ramp_missing_sample_fails():
 
 
 # ----------------------------------------------------------------------------
+# Ramp linearity
+# ----------------------------------------------------------------------------
+
+LSB = 1.0 / 1024
+
+
+def straight_ramp(slope=1.0):
+    return [0.4 + slope * count * LSB for count in range(1024)]
+
+
+def moved(values, offsets):
+    """The ramp with some counts moved, in LSB."""
+    values = list(values)
+    for count, offset in offsets.items():
+        values[count] += offset * LSB
+    return values
+
+
+def shifted(values, steps):
+    """The ramp with a level step, in LSB, from each given count on."""
+    values = list(values)
+    for first, step in steps.items():
+        for count in range(first, len(values)):
+            values[count] += step * LSB
+    return values
+
+
+def linearity(values):
+    return measure.ramp_linearity(values, 0.4, 1.4)
+
+
+def linearity_text(values, step=6.4e-9):
+    lines = ["vinit20 = 4.0e-01", "vlast20 = 1.4e+00", f"fine_step_s = {step:.4e}"]
+    lines += [f"vcount{count} = {value:.9e}" for count, value in enumerate(values)]
+    return "\n".join(lines) + "\n"
+
+
+def test_linearity_known_start():
+    figures = linearity(moved(straight_ramp(), {2: -0.3, 3: 0.2}))
+    assert figures["ramp_start_lsb"] == pytest.approx(-0.3, abs=1e-6)
+    assert figures["ramp_dnl_lsb"] == pytest.approx(0.5, abs=1e-6)
+    assert figures["ramp_inl_lsb"] == pytest.approx(-0.3, abs=1e-6)
+
+
+def test_linearity_through_the_deck_samples():
+    text = linearity_text(moved(straight_ramp(), {1: -0.8, 2: -0.3}))
+    figures = measure.ramp_linearity_figures(measure.read_samples(text, measure.RAMP_LINEARITY_SAMPLES))
+    assert figures["ramp_start_lsb"] == pytest.approx(-0.8, abs=1e-5)
+    assert figures["ramp_dnl_lsb"] == pytest.approx(-0.8, abs=1e-5)
+    assert figures["ramp_inl_lsb"] == pytest.approx(-0.8, abs=1e-5)
+
+
+def test_linearity_lsb_comes_from_the_references():
+    figures = linearity(straight_ramp(slope=1.02))
+    assert figures["ramp_dnl_lsb"] == pytest.approx(0.02, abs=1e-6)
+    assert figures["ramp_start_lsb"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["ramp_inl_lsb"] == pytest.approx(0.0, abs=1e-6)
+    doubled = measure.ramp_linearity(moved(straight_ramp(), {2: -0.3}), 0.4, 2.4)
+    assert doubled["ramp_start_lsb"] == pytest.approx(-0.15, abs=1e-6)
+
+
+def test_linearity_start_worst_in_either_order():
+    assert linearity(moved(straight_ramp(), {1: -0.4, 4: 0.6}))["ramp_start_lsb"] == pytest.approx(0.6, abs=1e-6)
+    assert linearity(moved(straight_ramp(), {1: 0.6, 4: -0.4}))["ramp_start_lsb"] == pytest.approx(0.6, abs=1e-6)
+    assert linearity(moved(straight_ramp(), {1: -0.6, 4: 0.4}))["ramp_start_lsb"] == pytest.approx(-0.6, abs=1e-6)
+    assert linearity(moved(straight_ramp(), {1: 0.4, 4: -0.6}))["ramp_start_lsb"] == pytest.approx(-0.6, abs=1e-6)
+
+
+def test_linearity_dnl_worst_in_either_order():
+    assert linearity(shifted(straight_ramp(), {200: 0.3, 700: -0.45}))["ramp_dnl_lsb"] == pytest.approx(-0.45, abs=1e-6)
+    assert linearity(shifted(straight_ramp(), {200: -0.45, 700: 0.3}))["ramp_dnl_lsb"] == pytest.approx(-0.45, abs=1e-6)
+    assert linearity(shifted(straight_ramp(), {200: 0.45, 700: -0.3}))["ramp_dnl_lsb"] == pytest.approx(0.45, abs=1e-6)
+
+
+def test_linearity_inl_worst_in_either_order():
+    # two counts of the 1018 fitted tilt the line by under 0.005 LSB
+    assert linearity(moved(straight_ramp(), {100: 0.5, 900: -0.7}))["ramp_inl_lsb"] == pytest.approx(-0.7, abs=5e-3)
+    assert linearity(moved(straight_ramp(), {100: -0.7, 900: 0.5}))["ramp_inl_lsb"] == pytest.approx(-0.7, abs=5e-3)
+    assert linearity(moved(straight_ramp(), {100: 0.7, 900: -0.5}))["ramp_inl_lsb"] == pytest.approx(0.7, abs=5e-3)
+
+
+def test_linearity_missing_count_fails():
+    text = linearity_text(straight_ramp()).replace("vcount517 =", "vcount517_lost =")
+    with pytest.raises(measure.MeasureError, match="vcount517"):
+        measure.read_samples(text, measure.RAMP_LINEARITY_SAMPLES)
+
+
+def test_linearity_garbled_count_fails():
+    text = linearity_text(straight_ramp()).replace("vcount3 = ", "vcount3 = nan ")
+    with pytest.raises(measure.MeasureError):
+        measure.read_samples(text, measure.RAMP_LINEARITY_SAMPLES)
+    text = linearity_text(straight_ramp()).replace("vcount3 = ", "vcount3 = failed ")
+    with pytest.raises(measure.MeasureError, match="vcount3"):
+        measure.read_samples(text, measure.RAMP_LINEARITY_SAMPLES)
+
+
+def test_linearity_short_ramp_fails():
+    with pytest.raises(measure.MeasureError, match="1023 ramp samples"):
+        linearity(straight_ramp()[:1023])
+
+
+def test_linearity_falling_ramp_fails():
+    with pytest.raises(measure.MeasureError, match="does not rise"):
+        linearity(straight_ramp(slope=-1.0))
+
+
+def test_linearity_coarse_time_step_fails():
+    text = linearity_text(straight_ramp(), step=200e-9)
+    with pytest.raises(measure.MeasureError, match="time step"):
+        measure.ramp_linearity_figures(measure.read_samples(text, measure.RAMP_LINEARITY_SAMPLES))
+
+
+# ----------------------------------------------------------------------------
 # Whole-channel bench
 # ----------------------------------------------------------------------------
 
@@ -100,6 +213,8 @@ def adc_samples(codes):
         samples[f"vin{n}"] = 0.4 + (ideal + 0.5) * lsb
     for n, code in zip(measure.ADC_DC + [22, 23], codes):
         samples[f"code{n}"] = code
+    for n in measure.ADC_DC:
+        samples[f"rampend{n}"] = 1.4005
     return samples
 
 
@@ -117,6 +232,23 @@ def test_adc_worst_error_in_either_order():
     high_first = measure.adc_figures(adc_samples([53, 300, 512, 750, 968, 0, 1023]), measure.ADC_DC, 22, 23)
     assert low_first["dc_error_lsb"] == 4
     assert high_first["dc_error_lsb"] == 4
+
+
+def test_adc_end_spread_in_either_order():
+    codes = [51, 300, 512, 750, 972, 0, 1023]
+    rising = adc_samples(codes) | {"rampend17": 1.4001, "rampend21": 1.4004}
+    falling = adc_samples(codes) | {"rampend17": 1.4004, "rampend21": 1.4001}
+    assert measure.adc_figures(rising, measure.ADC_DC, 22, 23)["end_spread_mv"] == pytest.approx(0.4)
+    assert measure.adc_figures(falling, measure.ADC_DC, 22, 23)["end_spread_mv"] == pytest.approx(0.4)
+    flat = measure.adc_figures(adc_samples(codes), measure.ADC_DC, 22, 23)
+    assert flat["end_spread_mv"] == pytest.approx(0.0)
+
+
+def test_adc_missing_ramp_end_fails():
+    text = "\n".join(f"{name} = {value}" for name, value in adc_samples([51, 300, 512, 750, 972, 0, 1023]).items()
+                     if name != "rampend19")
+    with pytest.raises(measure.MeasureError, match="rampend19"):
+        measure.read_samples(text, measure.ADC_SAMPLES)
 
 
 def test_adc_garbled_code_fails():
