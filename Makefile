@@ -49,3 +49,28 @@ test:
 
 plots:
 	$(PYTHON) doc/plots.py
+
+# ----------------------------------------------------------------------------
+# Records outside CI
+# ----------------------------------------------------------------------------
+# Each writes its record under doc/, failures too, and takes a long time:
+# crossings about ten CPU-minutes, mismatch five adc runs of about half an hour.
+
+.PHONY: crossings mismatch
+
+crossings: rtl
+	$(PYTHON) sweeps/record.py crossings
+
+mismatch: rtl
+	$(PYTHON) sweeps/record.py mismatch
+
+# ----------------------------------------------------------------------------
+# Layout
+# ----------------------------------------------------------------------------
+
+PYTHON_EXE ?= /opt/eda/bin/python3
+
+.PHONY: layout
+
+layout:
+	$(PYTHON_EXE) layout/ramp_core.py $(BUILD)/gds/ramp_core.gds

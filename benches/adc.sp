@@ -14,7 +14,6 @@
 * Timing, counts of a 20 MHz clock; t0 puts count c of period n at t0+(n*1124+c)*T
 * ----------------------------------------------------------------------------
 
-.param vdd=1.8
 .param T=50n period=1124 lsb={1/1024}
 .param reset_low=4u
 .param t0={reset_low+3*T-1074*T}
@@ -126,15 +125,18 @@ Rcode code 0 1meg
 
 .control
 set num_threads=1
-save v(code) v(valid) v(test_last) v(vin) v(vref_init) v(vref_last) i(vavdd)
+save v(code) v(valid) v(test_last) v(vin) v(vref_init) v(vref_last) v(xadc.ramp) i(vavdd)
 tran 20n $&tend 0 100n
 
-* code of each conversion after its valid pulse, and the input it sampled
+* code of each conversion after its valid pulse, the input it sampled and
+* the held end of its ramp
 let tick = 50n
 let n = 1
 while n <= 23
   let tv = t0 + (n*1124 + 1078)*tick
   meas tran code$&n find v(code) at=$&tv
+  let th = t0 + (n*1124 + 1070)*tick
+  meas tran rampend$&n find v(xadc.ramp) at=$&th
   meas tran test_last$&n find v(test_last) at=$&tv
   let ts = t0 + ((n - 1)*1124 + 1114)*tick
   meas tran vin$&n find v(vin) at=$&ts

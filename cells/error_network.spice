@@ -16,26 +16,37 @@ XMP_PT P p_track_b RAMP AVDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=
 
 * q_track, Q to the OA2 output
 * NMOS alone, since Q sits near VG (0.3 to 0.6 V); 1 um keeps Ron under 10 kOhm.
-* No dummy: the charge it leaves on Q is matched by the like device of the
-* q_share T-switch, whose dummy sits on Q; a half-size dummy here raised the
-* settled ramp end by 0.9 mV at tt
+* The half-size dummy takes back the charge left on Q as it opens, which
+* otherwise read 0.55 to 1.39 mV low in the settled ramp end.
 XMN_QT  Q q_track   OUT2 AVSS sky130_fd_pr__nfet_01v8 W=1   L=0.15 nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58
+XMN_QTD Q q_track_b Q    AVSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * p_ref, P to VREF_LAST
 * PMOS alone, since VREF_LAST at 1.4 V keeps it fully on
 XMP_PR P p_ref_b VREF_LAST AVDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * q_share T-switch, Q to G
-* Q-side device short for a fast share; G-side device at L=1 with a dummy,
-* since its charge lands on G and counts 27 times in the ramp end
+* Q-side device short for a fast share, G-side device long. Every turn-on draws
+* channel charge from Q and G together, while at turn-off the middle node's
+* share is thrown away by q_hold, so the middle node carries dummies of its own.
+* Those of the G-side device are smaller than half because most of its charge
+* leaves toward Cg rather than into the middle node (sized from schematic runs
+* of the ramp bench, where without them the settled end read 1.5 to 3 mV high).
 XMN_QS1  Q   q_share   mid AVSS sky130_fd_pr__nfet_01v8 W=1    L=0.15 nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58
 XMN_QS1D Q   q_share_b Q   AVSS sky130_fd_pr__nfet_01v8 W=0.5  L=0.15 nf=1 ad=0.145  as=0.145  pd=1.58 ps=1.58
+XMN_QS1M mid q_share_b mid AVSS sky130_fd_pr__nfet_01v8 W=0.5  L=0.15 nf=1 ad=0.145  as=0.145  pd=1.58 ps=1.58
 XMN_QS2  mid q_share   G   AVSS sky130_fd_pr__nfet_01v8 W=0.42 L=1    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMN_QS2D G   q_share_b G   AVSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMN_QS2M mid q_share_b mid AVSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.3  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* q_hold, T-switch middle to VPRESET
-* holds the G-side device at VDS = VG - VPRESET and VGS below zero while open
-XMN_QH mid q_hold VPRESET AVSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* q_hold, T-switch middle to the OA2 output
+* Holds the G-side device at VDS near OA2's offset and VGS below zero while
+* open. The middle node carries about 13 fF of wiring, and held at VPRESET it
+* moved the settled end by C*(VG - VPRESET)/Cf, -0.9 to -3.1 mV on the
+* extracted core; held at the OA2 output it starts every share at VG. The
+* half-size dummy takes back q_hold's charge as it opens.
+XMN_QH  mid q_hold   OUT2 AVSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMN_QHD mid q_hold_b mid  AVSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * preset, G to VPRESET
 * L=2 for low leakage; W=1 still charges Cg within 64 clocks of reset (Ron
