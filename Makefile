@@ -58,10 +58,10 @@ plots:
 
 .PHONY: crossings mismatch
 
-crossings: rtl
+crossings: rtl layout
 	$(PYTHON) sweeps/record.py crossings
 
-mismatch: rtl
+mismatch: rtl layout
 	$(PYTHON) sweeps/record.py mismatch
 
 # ----------------------------------------------------------------------------

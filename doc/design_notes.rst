@@ -7,14 +7,17 @@
 Design notes of the ramp ADC channel
 =====================================
 
-Each note gives a failure met while the first circuit was built, its cause
-and the fix that was taken. Figures are from schematic runs at the corner
-named, with the kit's combined models. Most of them come from single-block
+Each note gives a failure met while the channel was built and drawn, its
+cause and the fix that was taken. Figures are from schematic runs at the
+corner named, with the kit's combined models, except those of notes 3.4 and
+9.1, which come from the extracted core (``signoff sim
+signoff/ramp_core.toml``). Figures at slow_cold and fast_hot taken with the
+repository's benches before note 8.1 was mended ran at 1.8 V. Most of them come from single-block
 design runs in plain ngspice that are not part of the repository (OA1 in
-4.x and 7.1, the comparator in 5.x, the bias and follower operating points in
+4.x and 10.1, the comparator in 5.x, the bias and follower operating points in
 1.x and 2.x), so they will not be reproduced by a bench here. The figures of
 3.1 come from copies of benches/ramp.sp run with an ideal stand-in for OA1
-before OA1 was built, and those of 7.2 from
+before OA1 was built, and those of 10.2 from
 ``signoff sim`` of the comparator_block bench.
 
 1. Device models
@@ -51,6 +54,43 @@ before OA1 was built, and those of 7.2 from
    systematic offset stays small, and that offset was measured directly
    instead (2.1). It is left as built and recorded here.
 
+2.3 Noise above its budget, and an offset at each corner
+   A .noise run of OA2 as follower with the sink as its load, at each
+   corner's settled VG (benches/oa2_noise.sp), gave 96, 78 and 112 nV/rtHz of
+   white output noise at tt, slow_cold and fast_hot, against the 70 nV/rtHz
+   that the noise budget holds. Integrated over half a ramp and carried to
+   mid-scale by half the sink's gm/I (11.9, 14.8 and 10.1 /V), the path gave
+   0.17 to 0.18 LSB rms before the loop's memory factor. The mirror was in
+   moderate inversion with gm3/gm1 = 0.81, as noisy as the pair, and its
+   diode sat 80 to 150 mV above VG, which with a gain near 140 gave 0.6 to
+   1.1 mV of offset. A gain of 300 cannot be had from five transistors here
+   (the lvt nfet's Early voltage is 13 to 17 V at L of 10 to 20 um), so the
+   offset is held by matching the diode to VG instead. The tail is now 2.5 uA
+   (ten units), the pair lvt W=80 L=8 (W/L 10, near the lvt pfet's highest
+   gm/I) and the mirror lvt W=30 L=10, whose diode sits within 20 mV of VG
+   from -40 to 85 C. The table gives the figures of benches/oa2_noise.sp
+   (schematic) before and after.
+
+   =========================================  =====================  =====================
+   Figure (tt / slow_cold / fast_hot)         before                 after
+   =========================================  =====================  =====================
+   White output noise at 20 kHz (nV/rtHz)     96.3 / 78.0 / 111.6    62.9 / 49.4 / 73.4
+   Flicker corner (Hz)                        470 / 564 / 397        281 / 369 / 231
+   Sink current noise at 20 kHz (fA/rtHz)     318 / 307 / 320        263 / 250 / 268
+   Code noise of the path at mid-scale (LSB)  0.177 / 0.180 / 0.172  0.113 / 0.111 / 0.111
+   Systematic offset at settled VG (mV)       +0.81 / +0.57 / +1.08  +0.01 / -0.15 / +0.16
+   Systematic offset at VPRESET (mV)          +1.62 / +1.93 / +1.40  +0.94 / +1.49 / +0.49
+   Random offset, 3 sigma at tt (mV)          3.6                    2.2
+   Phase margin, oa2_loop (deg)               75.9 / 77.4 / 74.9     69.4 / 70.9 / 68.1
+   =========================================  =====================  =====================
+
+   The code noise is given before the memory factor, which is at most 1.38
+   (a = 1.29), so the path stays near 0.16 LSB against the 0.26 LSB of the
+   budget. fast_hot stays at 73 nV/rtHz because OA2's gm/I falls with
+   temperature by the same factor as the sink's, which scales it into the
+   ramp, so its code noise equals that of the other corners. The random
+   offset comes from 40 mismatch samples. OA2 now draws 2.7 uW more.
+
 3. Error network
 ================
 
@@ -60,14 +100,52 @@ before OA1 was built, and those of 7.2 from
    follower's offset. Removing the q_track dummy moved it to 0.9 mV, and
    removing the q_share dummy instead moved it to 2.7 mV: the charge that
    q_track leaves on Q when it opens is matched by the like device of the
-   q_share T-switch, and the dummy doubled the correction. q_track now has no
-   dummy; the q_share devices keep theirs.
+   q_share T-switch, and the dummy doubled the correction. q_track then had
+   no dummy, and note 3.3 gives it one again.
 
 3.2 Slow phase edges split switch charge unevenly
    Driving the phases straight from PWL sources through 1 kOhm with 2 ns
    edges gave a different injection balance from the channel's own
    inverters. The ramp bench now drives every phase through the channel's
    phase drivers, so its charge injection is that of the channel.
+
+3.3 Settled ramp end off centre
+   On the landed network the settled end (ramp bench, no mismatch, schematic,
+   corner supplies) sat at +1.13, +0.60 and +2.16 mV at tt, slow_cold and
+   fast_hot. Short runs that added or removed one device at a time, with
+   copies of the ramp bench that also sample G, Q, the middle node and the
+   OA2 output around every edge of a settled period, split it as below (mV).
+
+   ==========================================================  =====  =========  ========
+   Term                                                        tt     slow_cold  fast_hot
+   ==========================================================  =====  =========  ========
+   OA2 offset while Q tracks (OA2 output minus G, count 1071)  +0.82  +0.53      +1.14
+   q_track charge left on Q, no dummy                          -0.93  -0.55      -1.39
+   q_share Q-side device, charge lost to the middle node       +1.10  +0.86      +1.45
+   q_share G-side device, charge lost to the middle node       +2.21  +1.54      +3.07
+   G drift during the ramp (coupling and leakage, times 24)    -0.15  -0.15      -0.27
+   ==========================================================  =====  =========  ========
+
+   Every turn-on of the T-switch draws channel charge from Q and G together,
+   but at turn-off the middle node's share is thrown away by q_hold, so G
+   gains charge on every cycle. The ramp_on turn-off kick (+1.4 to +1.6 mV on
+   RAMP) lies inside the loop and moves the span, not the settled end. The
+   fix is a half-size dummy on q_track, dummies on the middle node for both
+   T-switch devices (the G-side one below half size, because most of that
+   device's charge leaves toward Cg), and the OA2 rework of note 2.3, which
+   brought its offset near zero.
+
+3.4 Middle node wiring on the drawn core
+   The drawn core puts about 13 fF of wiring on the T-switch middle node,
+   against about 1 fF of junctions in the schematic. Held at VPRESET between
+   shares, that node took C*(VG - VPRESET) from G at every share, and the
+   extracted core settled at -2.70, -4.25 and -1.17 mV (tt, slow_cold,
+   fast_hot), worst where VG sits furthest above VPRESET. q_hold now ties
+   the middle node to the OA2 output, which sits at VG plus OA2's offset, so
+   every share starts with the node at VG. The G-side device still sees VGS
+   below zero and a VDS of OA2's offset while open, which keeps the leakage
+   of R9 away, and q_hold carries a half-size dummy. The extracted core then
+   settled at -0.15, -0.65 and +0.24 mV.
 
 4. Integrator OA1
 =================
@@ -139,10 +217,55 @@ before OA1 was built, and those of 7.2 from
    hazard on short resets. The clear is a one-edge pulse from the
    synchronised reset and a copy of it one edge later.
 
-7. Open items
+7. Ramp source
+==============
+
+7.1 The ramp left its line for three clocks after ramp_on
+   With time points under 10 ns over the start of a settled ramp, the ramp
+   stepped up 1.2 to 1.6 LSB on the ramp_on edge, fell to about -2 LSB near
+   one clock and rejoined its line within 0.1 LSB only after 2 to 3 clocks,
+   while the sink gate dipped 0.5 to 0.8 mV (schematic, all three corners).
+   Connecting the ramp cascode's gate, which sat at AVSS, to vcasc pulled
+   vcasc from 737 to 492 mV, because its diode runs at 0.25 uA, and it took
+   two clocks to recover. The sink's drain sagged 64 mV meanwhile and was
+   recharged from the summing node, and the drain step coupled into the sink
+   gate. The fast part of the gate rise also reached the summing node through
+   the cascode's gate-drain overlap. The cascodes are now W=2.5 L=0.5 (four
+   times less gate area at the same W/L), vcasc carries 0.83 pF of MIM, and a
+   dummy of the cascode's width on the summing node, driven by the dump
+   cascode's gate, takes back the overlap charge. The start step is gone and
+   the gate dip is 0.10 to 0.15 mV. Counts 1 and 2 sit within 0.1 LSB of the
+   line at tt, 0.11 LSB at slow_cold and 0.20 LSB at fast_hot, where the rest
+   is OA1's own response to a current step (note 10.1).
+
+8. Benches
+==========
+
+8.1 The corner supply was overridden by every deck
+   Each deck set ``.param vdd=1.8``. signoff writes the corner's supply at
+   the top of the deck it runs, and ngspice keeps the last definition of a
+   parameter, so every slow_cold and fast_hot figure of the first landing ran
+   at 1.8 V, not at 1.62 and 1.98 V. The decks no longer set vdd, and a test
+   (tests/test_decks.py) fails on any deck that does. At the real supplies
+   the schematic still met every row: oa1_loop gave 85.3 and 67.8 degrees
+   and comparator_az 93.4 and 93.8 degrees at slow_cold and fast_hot.
+
+9. Drawn core
 =============
 
-7.1 OA1 settling after ramp_on
+9.1 G coupled to RAMP
+   The first drawn core coupled G to RAMP by 30 fF and to the summing node by
+   90 fF (extracted netlist). With Cg near 19.4 pF, RAMP's 1 V rise lifts G by
+   1.55 mV during every ramp, and the sink current (gm/I near 24 /V) grows by
+   4 % from start to end, a bow of about 5 LSB. G now runs on met4 only over
+   Cg units, whose AVSS plates shield it from the RAMP wiring below, sum runs
+   alone on met5, and Q on met4 away from CR. The coupling is 1.2 fF to RAMP
+   and 4.0 fF to the summing node.
+
+10. Open items
+==============
+
+10.1 OA1 settling after ramp_on
    The ramp deviates from its settled line by -0.6 LSB at tt and -0.9 LSB at
    ff one clock after ramp_on (OA1's design runs, outside the repository), so
    the plan's settling within one clock is not met. The lag is constant once
@@ -150,7 +273,7 @@ before OA1 was built, and those of 7.2 from
    belongs to the model's DNL, which is not built yet. Roughly twice the
    output-stage current would be needed.
 
-7.2 Comparator delay
+10.2 Comparator delay
    The comparator trips 2.2 to 3.5 clocks after the ideal crossing, with a
    spread of 0.4 clock over codes 1 to 1022 at tt and 0.9 clock at fast_hot
    (comparator_block bench). The trip delay near both ramp ends is yet to be

@@ -12,12 +12,15 @@ Design review of the ramp ADC plan
 
 The plan was reviewed before design work by reviewers who had only the
 specification and the plan, and a second reading of the changed plan found
-R8 and R9. A later reading of the plan found S1 and S2. The table gives each
-finding with its failing case, its severity, the fix and the test or run
-that covers it. "Not yet built" marks a cover that comes with a later part.
-Figures in the table come from the ``signoff run`` of 2026-12-21 on the
-schematic that README.md names, except the OA1 settling figures, which come
-from OA1's design runs outside the repository.
+R8 and R9. A later reading of the plan found S1 and S2. The landed channel
+was then read as netlists and waveforms and run, which found F1 to F3, and
+the work on the drawn core found F4 to F7. The table gives each finding with
+its failing case, its severity, the fix and the test or run that covers it.
+"Not yet built" marks a cover that comes with a later part. Figures of R1 to
+S2 come from the ``signoff run`` of the first landing on the schematic,
+whose slow_cold and fast_hot runs were at 1.8 V (F4), except the OA1
+settling figures, which come from OA1's design runs outside the repository.
+Figures of F1 to F7 name their runs.
 
 .. list-table::
    :header-rows: 1
@@ -81,8 +84,8 @@ from OA1's design runs outside the repository.
    * - R9
      - the T-switch's G-side device leaks from G at fast_hot
      - serious
-     - middle node held at VPRESET by q_hold, a clock away from the series
-       edges; G-side device at L=1 with a dummy
+     - middle node held by q_hold, a clock away from the series edges, at the
+       OA2 output (VPRESET until F6); G-side device at L=1 with a dummy
      - ramp_end_error and span_error_mv at fast_hot
    * - m1
      - a reset inside the track window closes p_ref and q_share with the
@@ -167,3 +170,60 @@ from OA1's design runs outside the repository.
        have been tracked and shared (the first VREF_LAST conversion is ramp
        18), then alternates
      - logic bench case: reset release with TEST high
+   * - F1
+     - a settled ramp steps up 1.2 to 1.6 LSB on the ramp_on edge, dips to
+       -2 LSB and rejoins its line after 2 to 3 clocks (schematic, 5 ns
+       steps, all corners); the 200 ns bench step hid it
+     - serious
+     - smaller cascodes, 0.83 pF on vcasc, a sum dummy driven by the dump
+       cascode's gate (design notes 7.1); counts 1 and 2 within 0.1 LSB at
+       tt, 0.11 LSB at slow_cold, 0.20 LSB at fast_hot, the rest being OA1's
+       step response (F1_OA1)
+     - ramp_start_lsb, ramp_dnl_lsb and ramp_inl_lsb printed by the ramp
+       bench on the extracted core
+   * - F2
+     - the settled end is not centred: +0.25 to +3.68 mV over 10 samples at
+       fast_hot
+     - serious
+     - terms split in design notes 3.3; dummies on q_track and the T-switch
+       middle, OA2's diode matched to VG, q_hold to the OA2 output (F6).
+       Nominal end on the extracted core -0.15, -0.65 and +0.24 mV (tt,
+       slow_cold, fast_hot)
+     - ramp_end_error_extracted and ramp_end_error rows with 10 samples at
+       every corner
+   * - F3
+     - a comparator trip could kick RAMP through C2, or nbias through the
+       stage-2 sinks, so that the held end depends on the input
+     - minor
+     - F3_FIX
+     - end_spread_mv of the adc bench at every corner
+   * - F4
+     - every deck set vdd=1.8 after the corner's own supply, and ngspice
+       keeps the last definition, so the slow_cold and fast_hot runs of the
+       first landing were at 1.8 V
+     - serious
+     - decks take vdd from the corner (design notes 8.1); every row rerun
+     - tests/test_decks.py; every row at its corner supply
+   * - F5
+     - the first drawn core coupled G to RAMP by 30 fF, so G rose 1.55 mV in
+       every ramp, a bow near 5 LSB
+     - serious
+     - G on met4 over Cg units only, sum alone on met5 (design notes 9.1):
+       1.2 fF to RAMP, 4.0 fF to sum
+     - ramp_inl_lsb of the ramp bench on the extracted core
+   * - F6
+     - 13 fF of wiring on the T-switch middle node, held at VPRESET, took
+       C*(VG - VPRESET) from G at every share: -4.25 mV at slow_cold on the
+       extracted core
+     - serious
+     - q_hold ties the middle node to the OA2 output, with a dummy (design
+       notes 3.4)
+     - ramp_end_error_extracted at every corner
+   * - F7
+     - OA2's white noise of 78 to 112 nV/rtHz exceeds the 70 nV/rtHz of the
+       noise budget
+     - minor
+     - OA2 at 2.5 uA, pair W=80 L=8, mirror W=30 L=10: 49 to 73 nV/rtHz, the
+       path 0.11 LSB at mid-scale before the memory factor (design notes 2.3)
+     - benches/oa2_noise.sp; noise row from the model: not yet built
+
