@@ -73,13 +73,17 @@ Vx     xdc  AVSS  0.8
 Rs     s    sdc   1k
 Vs     sdc  AVSS  0.9
 
-* wire and bottom-plate estimates
-* bottom plates at 3 fF a 10 um unit (met3 over substrate)
-Cb_cr  ramp  AVSS  72f
+* wiring of the drawn core, from its extracted netlist: RAMP 428 fF to the
+* supplies, the summing node 206 fF, and 61 fF between the two beside CR
+Cx_rmp ramp  AVSS  428f
+Cx_sum sum   AVSS  206f
+Cx_sr  sum   ramp  61f
+
+* comparator side of RAMP, estimates: C2 and C1 bottom plates (met3 over
+* substrate, 3 fF a unit) and the channel wiring
 Cb_c2  ramp  AVSS  15f
 Cb_c1  s     AVSS  15f
 Cw_rmp ramp  AVSS  50f
-Cw_sum sum   AVSS  30f
 
 .ends ramp_loads
 

@@ -13,19 +13,16 @@ import klayout.db as db
 
 # name: model, W, L, drain, gate, source
 OA1_DEVICES = {
-    "XTAIL1":    ("pfet",     2.0, 2.0,  "tail1", "pbias", "AVDD"),
-    "XTAIL2":    ("pfet",     2.0, 2.0,  "tail1", "pbias", "AVDD"),
-    "XTAIL3":    ("pfet",     2.0, 2.0,  "tail1", "pbias", "AVDD"),
-    "XTAIL4":    ("pfet",     2.0, 2.0,  "tail1", "pbias", "AVDD"),
+    **{f"XTAIL{i}": ("pfet", 2.0, 2.0, "tail1", "pbias", "AVDD") for i in range(1, 7)},
     "XLOADD":    ("nfet",     2.0, 6.0,  "n2",    "n2",    "AVSS"),
     "XLOADO":    ("nfet",     2.0, 6.0,  "n1",    "n2",    "AVSS"),
     "XDRIVE":    ("nfet",     4.0, 1.0,  "RAMP",  "n1",    "AVSS"),
-    **{f"XSOURCE{i}": ("pfet", 2.0, 2.0, "RAMP", "pbias", "AVDD") for i in range(1, 17)},
+    **{f"XSOURCE{i}": ("pfet", 2.0, 2.0, "RAMP", "pbias", "AVDD") for i in range(1, 23)},
     # XINP (A) and XINN (B): model, W of each, L, fingers, nets, dummy net
-    "PAIR":      ("pfet_lvt", 20.0, 8.0, "ABBA",
+    "PAIR":      ("pfet_lvt", 40.0, 4.0, "ABBAABBA",
                   {"A": ("n1", "VREF_INIT", "tail1"), "B": ("n2", "sum", "tail1")}, "AVDD"),
     # L, segments, end nets
-    "XRZ":       (123.0, 20, "n1", "nz"),
+    "XRZ":       (105.0, 20, "n1", "nz"),
 }
 
 OA2_DEVICES = {
@@ -90,10 +87,10 @@ GROUPS = [
                            ("mos", "XMN_RAMP_OFF"), ("mos", "XMN_DUMP_OFF"), ("mos", "XMN_DUMP_ON"),
                            ("mos", "XMN_RSTD"), ("mos", "XMN_RST")]),
     ("n", OA1_DEVICES, [("mos", "XLOADD"), ("mos", "XLOADO"), ("mos", "XDRIVE")]),
-    ("p", OA1_DEVICES, [("dummy", "XSOURCE1")] + [("mos", f"XSOURCE{i}") for i in range(1, 9)]
-                       + [("mos", "XTAIL1"), ("mos", "XTAIL2"), ("pair", "PAIR"),
-                          ("mos", "XTAIL3"), ("mos", "XTAIL4")]
-                       + [("mos", f"XSOURCE{i}") for i in range(9, 17)] + [("dummy", "XSOURCE16")]),
+    ("p", OA1_DEVICES, [("dummy", "XSOURCE1")] + [("mos", f"XSOURCE{i}") for i in range(1, 12)]
+                       + [("mos", f"XTAIL{i}") for i in range(1, 4)] + [("pair", "PAIR")]
+                       + [("mos", f"XTAIL{i}") for i in range(4, 7)]
+                       + [("mos", f"XSOURCE{i}") for i in range(12, 23)] + [("dummy", "XSOURCE22")]),
     ("n", OA1_DEVICES, [("res", "XRZ")]),
 ]
 
