@@ -56,10 +56,12 @@ Cvin vin 0 100f
 Vclk  clk_src  0 PULSE(0 {vdd} {T/2} 2n 2n {T/2-2n} {T})
 Vrst  rst_src  0 PWL(0 0 {reset_low} 0 {reset_low+2n} {vdd})
 Vtest test_src 0 PWL(0 0 {tc(21,600)} 0 {tc(21,600)+2n} {vdd})
+* The clock node carries no capacitor. The logic's bridge input has none, and
+* 5 fF behind 100 Ohm forced sub-picosecond steps and a tenth of the steps
+* rejected at every edge (129,000 against 84,000 time points in 4 periods).
 Rclk  clk_src  clk  100
 Rrst  rst_src  rst_n 100
 Rtest test_src test 100
-Cclk  clk   0 5f
 Crst  rst_n 0 5f
 Ctest test  0 5f
 

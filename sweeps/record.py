@@ -5,6 +5,7 @@
 
     python3 sweeps/record.py crossings     doc/crossings.rst
     python3 sweeps/record.py mismatch      doc/mismatch.rst
+    python3 sweeps/record.py mismatch --written   the same from the last run's folders
 
 Every run is recorded, failures too: a bench that does not finish or prints
 no figure is written as failed with the reason that signoff gave.
@@ -178,13 +179,20 @@ def crossings(config="sweeps/crossings.toml", output="doc/crossings.rst"):
 # ----------------------------------------------------------------------------
 
 def sample_folders(folder, corner):
-    """Run folders of the mismatch samples of one corner, in sample order."""
-    found = sorted(path for path in folder.glob(f"{corner}*") if path.is_dir())
-    return [path for path in found if (path / "run.log").exists()]
+    """Run folders of one corner: the nominal run, then the samples in order."""
+    def number(path):
+        return int(path.name.rsplit("_", 1)[1])
+    samples = sorted((path for path in folder.glob(f"{corner}_sample_*") if path.is_dir()), key=number)
+    nominal = [folder / corner] if (folder / corner).is_dir() else []
+    return [path for path in nominal + samples if (path / "run.log").exists()]
 
 
-def mismatch(samples=5, config="signoff/adc_channel.toml", output="doc/mismatch.rst"):
-    code, text, rows, folder = run_bench(config, "adc", "tt", samples)
+def mismatch(samples=5, config="signoff/adc_channel.toml", output="doc/mismatch.rst", run=True):
+    if run:
+        code, text, rows, folder = run_bench(config, "adc", "tt", samples)
+    else:
+        code, text, rows = 0, "", {}
+        folder = Path("build/signoff") / f"{Path(config).stem}.sim.adc" / "spec" / "adc"
     folders = sample_folders(folder, "tt")
     names = measure.ADC_DC + [measure.ADC_TEST_INIT, measure.ADC_TEST_LAST]
     table, states = [], []
@@ -197,7 +205,8 @@ def mismatch(samples=5, config="signoff/adc_channel.toml", output="doc/mismatch.
         except measure.MeasureError as error:
             result, state = {}, f"failed: {error}"
         codes = [cell(figures.get(f"code{n}")) for n in names]
-        table.append([path.name, *codes, cell(result.get("dc_error_lsb")),
+        label = "nominal" if path.name == "tt" else path.name.replace("tt_sample_", "sample ")
+        table.append([label, *codes, cell(result.get("dc_error_lsb")),
                       cell(result.get("end_spread_mv")), state])
         states.append(state)
     lines = [
@@ -220,20 +229,22 @@ def mismatch(samples=5, config="signoff/adc_channel.toml", output="doc/mismatch.
     ]
     header = ["sample", *[f"code {n}" for n in names], "dc error (LSB)", "end spread (mV)", "state"]
     lines += rst_table(header, table) if table else ["No sample left a run folder."]
-    lines += ["", f"signoff sim exited with {code}."]
-    if len(folders) != samples:
-        lines += [f"Only {len(folders)} of {samples} samples left a run folder: {first_error(text)}"]
+    lines += [""]
+    if run:
+        lines += [f"signoff sim exited with {code}."]
+    if len(folders) != samples + 1:
+        lines += [f"Only {len(folders)} of {samples + 1} runs left a run folder: {first_error(text)}"]
     for row, verdict in rows.items():
         lines += [f"Row {row}: {verdict}."]
     Path(output).write_text("\n".join(lines) + "\n")
-    return 0 if code == 0 and len(folders) == samples and all(s == "ran" for s in states) else 1
+    return 0 if code == 0 and len(folders) == samples + 1 and all(s == "ran" for s in states) else 1
 
 
 def main(arguments):
     if arguments[:1] == ["crossings"]:
         return crossings()
     if arguments[:1] == ["mismatch"]:
-        return mismatch()
+        return mismatch(run="--written" not in arguments)
     print("usage: record.py crossings|mismatch", file=sys.stderr)
     return 2
 
