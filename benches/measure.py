@@ -156,6 +156,29 @@ def ramp_linearity_figures(samples):
     return ramp_linearity(counts, s["vinit20"], s["vlast20"])
 
 
+RAMP_RECOVERY_SAMPLES = ["reset_min", "reset_end", "reset_step_s",
+                         "gate_before", "gate_low", "gate_high", "gate_final", "track_step_s"]
+
+
+def ramp_recovery_figures(samples):
+    """Undershoot of RAMP at the reset, and the sink gate's dip and overshoot
+    as OA2 recovers from the first P step after release, in mV."""
+    s = samples
+    for name in ("reset_step_s", "track_step_s"):
+        if not 0 < s[name] <= fine_step_limit_s:
+            raise MeasureError(f"largest time step {name} is {s[name]:.3g} s, "
+                               f"outside 0 to {fine_step_limit_s:.3g} s")
+    if not s["gate_low"] <= s["gate_final"] <= s["gate_high"]:
+        raise MeasureError("the sink gate's final level lies outside its own range")
+    if s["reset_min"] > s["reset_end"]:
+        raise MeasureError("RAMP's lowest level lies above its level at the end of the reset")
+    return {
+        "reset_undershoot_mv": 1e3 * (s["reset_end"] - s["reset_min"]),
+        "gate_dip_mv":         1e3 * (s["gate_before"] - s["gate_low"]),
+        "gate_overshoot_mv":   1e3 * (s["gate_high"] - s["gate_final"]),
+    }
+
+
 # ----------------------------------------------------------------------------
 # Whole-channel bench
 # ----------------------------------------------------------------------------
@@ -287,6 +310,7 @@ def main(arguments):
         text = (folder / "run.log").read_text()
         figures = ramp_figures(read_samples(text, RAMP_SAMPLES))
         figures |= ramp_linearity_figures(read_samples(text, RAMP_LINEARITY_SAMPLES))
+        figures |= ramp_recovery_figures(read_samples(text, RAMP_RECOVERY_SAMPLES))
     elif kind == "adc":
         samples = read_samples((folder / "run.log").read_text(), ADC_SAMPLES)
         figures = adc_figures(samples, ADC_DC, ADC_TEST_INIT, ADC_TEST_LAST)

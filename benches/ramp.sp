@@ -99,6 +99,14 @@ Rx x vcmp 100meg
 Vfine fine 0 PULSE(0 1 {fine} 15n 15n 10n 50n 23)
 Rfine fine 0 1meg
 
+* the same over the reset of period 20 (counts 1073 to 1111) and over the
+* first track window after release (counts 1024 to 1074 of period 1)
+.param fine_reset={t0+(20*period+1073)*T} fine_track={t0+(period+1024)*T}
+Vfine_reset fine_reset 0 PULSE(0 1 {fine_reset} 15n 15n 10n 50n 38)
+Rfine_reset fine_reset 0 1meg
+Vfine_track fine_track 0 PULSE(0 1 {fine_track} 15n 15n 10n 50n 50)
+Rfine_track fine_track 0 1meg
+
 * ----------------------------------------------------------------------------
 * Run and figures
 * ----------------------------------------------------------------------------
@@ -110,7 +118,7 @@ Rfine fine 0 1meg
 * Samples only; benches/measure.py turns them into the figures.
 .control
 set num_threads=1
-save v(ramp) v(xcore.q) v(xcore.g) v(vref_last) v(vpreset) v(vref_init)
+save v(ramp) v(xcore.q) v(xcore.g) v(xcore.gate) v(vref_last) v(vpreset) v(vref_init)
 tran 10n $&tend 0 200n
 
 * ramp ends in mid-hold, the start just before ramp_on, VG after the share
@@ -146,5 +154,28 @@ let last = length(time) - 1
 let within = (time[1,last] gt tv) & (time[1,last] le tv + 21*tick)
 let fine_step_s = vecmax((time[1,last] - time[0,last-1])*within)
 print fine_step_s
+
+* RAMP brought down to VREF_INIT by the reset of period 20
+let t1 = t0 + (20*1124 + 1074)*tick
+let t2 = t0 + (20*1124 + 1110)*tick
+meas tran reset_min min v(ramp) from=$&t1 to=$&t2
+let tv = t0 + (20*1124 + 1109.9)*tick
+meas tran reset_end find v(ramp) at=$&tv
+let within = (time[1,last] gt t1) & (time[1,last] le t2)
+let reset_step_s = vecmax((time[1,last] - time[0,last-1])*within)
+print reset_step_s
+
+* sink gate as OA2 recovers from the first P step after release
+let tv = t0 + (1124 + 1024.9)*tick
+meas tran gate_before find v(xcore.gate) at=$&tv
+let t1 = t0 + (1124 + 1026)*tick
+let t2 = t0 + (1124 + 1072)*tick
+meas tran gate_low min v(xcore.gate) from=$&t1 to=$&t2
+meas tran gate_high max v(xcore.gate) from=$&t1 to=$&t2
+let tv = t0 + (1124 + 1071.9)*tick
+meas tran gate_final find v(xcore.gate) at=$&tv
+let within = (time[1,last] gt t1) & (time[1,last] le t2)
+let track_step_s = vecmax((time[1,last] - time[0,last-1])*within)
+print track_step_s
 .endc
 .end

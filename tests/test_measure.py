@@ -202,6 +202,40 @@ def test_linearity_coarse_time_step_fails():
         measure.ramp_linearity_figures(measure.read_samples(text, measure.RAMP_LINEARITY_SAMPLES))
 
 
+def recovery_samples(**changes):
+    samples = {"reset_min": 0.3985, "reset_end": 0.4001, "reset_step_s": 6e-9,
+               "gate_before": 0.336, "gate_low": 0.150, "gate_high": 0.3380, "gate_final": 0.3372,
+               "track_step_s": 6e-9}
+    return samples | changes
+
+
+def test_recovery_known_figures():
+    figures = measure.ramp_recovery_figures(recovery_samples())
+    assert figures["reset_undershoot_mv"] == pytest.approx(1.6)
+    assert figures["gate_dip_mv"] == pytest.approx(186.0)
+    assert figures["gate_overshoot_mv"] == pytest.approx(0.8)
+
+
+def test_recovery_swapped_extremes_fail():
+    with pytest.raises(measure.MeasureError, match="final level"):
+        measure.ramp_recovery_figures(recovery_samples(gate_low=0.3380, gate_high=0.150))
+    with pytest.raises(measure.MeasureError, match="lowest level"):
+        measure.ramp_recovery_figures(recovery_samples(reset_min=0.4001, reset_end=0.3985))
+
+
+def test_recovery_coarse_or_missing_step_fails():
+    with pytest.raises(measure.MeasureError, match="reset_step_s"):
+        measure.ramp_recovery_figures(recovery_samples(reset_step_s=200e-9))
+    with pytest.raises(measure.MeasureError, match="track_step_s"):
+        measure.ramp_recovery_figures(recovery_samples(track_step_s=0.0))
+
+
+def test_recovery_missing_sample_fails():
+    text = "\n".join(f"{name} = {value}" for name, value in recovery_samples().items() if name != "gate_high")
+    with pytest.raises(measure.MeasureError, match="gate_high"):
+        measure.read_samples(text, measure.RAMP_RECOVERY_SAMPLES)
+
+
 # ----------------------------------------------------------------------------
 # Whole-channel bench
 # ----------------------------------------------------------------------------
