@@ -81,6 +81,10 @@ def folder_figures(folder):
 def first_error(text):
     """The line of a failed run that says why, for the record."""
     for line in text.splitlines():
+        match = ROW.match(line.strip())
+        if match and not match[2].startswith("met"):
+            return line.strip()[:160]
+    for line in text.splitlines():
         if "rror" in line or "fail" in line or "missing" in line:
             return line.strip()[:160]
     return text.strip().splitlines()[-1][:160] if text.strip() else "no output"
