@@ -266,12 +266,44 @@ before OA1 was built, and those of 10.2 from
 ==============
 
 10.1 OA1 settling after ramp_on
-   The ramp deviates from its settled line by -0.6 LSB at tt and -0.9 LSB at
-   ff one clock after ramp_on (OA1's design runs, outside the repository), so
-   the plan's settling within one clock is not met. The lag is constant once
-   settled (77 ns at tt) and LAT absorbs it; the bend at the lowest codes
-   belongs to the model's DNL, which is not built yet. Roughly twice the
-   output-stage current would be needed.
+   When the sink turns on, sum and RAMP first drop together by 1.1 to 1.6 mV
+   within 20 ns, and OA1 then recovers by small-signal settling, not by
+   slewing. With a 1 uA tail the pair gave 7.8 uS, the loop crossed unity
+   near 4 MHz, and Rz put its zero below the output pole, which left a flat
+   stretch of loop gain near 0.65 with 120 to 147 degrees of phase lag
+   between 4 and 10 MHz. The error rang at about 10 MHz, and the margin
+   taken at the crossing (68 to 86 degrees) did not show it. OA1 now has a
+   1.5 uA tail, a W=40 L=4 pair (gm/I 18 /V, 13 uS), a 5.5 uA output stage
+   and Rz of 105 kOhm (7 uA in all, 3.6 uW more). The step that the ramp
+   needs at OA1's input fell from 1.1 to 0.65 LSB (schematic), which shows as
+   the distance of count 0 from the line. With the extracted core's loads
+   the oa1_loop bench gives 72.5, 69.6 and 67.3 degrees (tt, slow_cold,
+   fast_hot).
+
+   The ramp is within 0.1 LSB of its line from count 1 on the schematic at
+   every corner, but not on the extracted core, whose 206 fF on sum and 430
+   fF on RAMP slow the loop. The table gives the distance from the line at
+   count 1 (LSB, ramp bench, no mismatch) for the attempts that were run.
+
+   ================================================  ========  =========  ========
+   Attempt                                           tt        slow_cold  fast_hot
+   ================================================  ========  =========  ========
+   landed OA1, schematic                             -1.19     -0.92      -1.22
+   ramp source repair (design notes 7.1), schematic  -0.005    +0.11      -0.20
+   OA1 as above, schematic                           -0.044    +0.016     -0.070
+   OA1 as above, extracted core                      -0.08     -0.16      -0.22
+   Rz 120 kOhm, extracted core                       -0.04     -0.14      -0.17
+   Rz 135 kOhm, extracted core                       +0.006    -0.24      -0.12
+   ================================================  ========  =========  ========
+
+   Rz of 120 kOhm leaves 60.2 degrees in the slow_cold reset loop and 135
+   kOhm 50.5 degrees, so Rz stays at 105 kOhm. Sweeps of the tail (1 to
+   2 uA), the output stage (4 to 6 uA) and the pair (W=20 L=8 to W=60 L=3)
+   on a short OA1, CR and sink deck, with the transistor sink, reached
+   -0.03 to -0.09 LSB at fast_hot only with margins of 53 to 57 degrees.
+   The start is left as a pending item with these figures. A constant part
+   of it is absorbed by LAT, and the rest belongs to the model's DNL at the
+   lowest codes.
 
 10.2 Comparator delay
    The comparator trips 2.2 to 3.5 clocks after the ideal crossing, with a

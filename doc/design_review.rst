@@ -176,9 +176,10 @@ Figures of F1 to F7 name their runs.
        steps, all corners); the 200 ns bench step hid it
      - serious
      - smaller cascodes, 0.83 pF on vcasc, a sum dummy driven by the dump
-       cascode's gate (design notes 7.1); counts 1 and 2 within 0.1 LSB at
-       tt, 0.11 LSB at slow_cold, 0.20 LSB at fast_hot, the rest being OA1's
-       step response (F1_OA1)
+       cascode's gate (design notes 7.1), and a faster OA1 (design notes
+       10.1). Start step gone; count 1 within 0.07 LSB of the line on the
+       schematic, but -0.08, -0.16 and -0.22 LSB on the extracted core (tt,
+       slow_cold, fast_hot), listed in signoff/pending
      - ramp_start_lsb, ramp_dnl_lsb and ramp_inl_lsb printed by the ramp
        bench on the extracted core
    * - F2
