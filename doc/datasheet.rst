@@ -122,16 +122,16 @@ Block              Contents                                                   AV
 =================  =========================================================  ==========
 bias               IBIAS diode (four W=1 L=4 units), 0.25 uA pfet units,      1.0 + 0.75
                    vcasc and vcmp branches
-oa1                two-stage Miller amplifier, lvt PMOS pair W=20 L=8,        5.0
-                   Rz 123 kOhm poly, Cc 0.4 pF MIM
-ramp_source        nfet_01v8 W=25 L=8 sink (200 um2), steered W=5 L=1         0.1
-                   cascodes
-error_network      p_track, q_track, p_ref, q_share T-switch with q_hold,     0
-                   preset, dummies on q_share and preset
-oa2                five-transistor follower, lvt PMOS pair W=20 L=8, lvt      1.0
-                   NMOS mirror W=4 L=20
-ramp_core          the blocks above, CR 24, Cf 4 and Cg 93 units of           
-                   cap_mim_m3_1 10 x 10 um
+oa1                two-stage Miller amplifier, lvt PMOS pair W=40 L=4,        7.0
+                   1.5 uA tail, 5.5 uA output, Rz 105 kOhm poly, Cc 0.4 pF
+ramp_source        nfet_01v8 W=25 L=8 sink (200 um2), steered W=2.5 L=0.5     0.1
+                   cascodes, sum dummy, 0.83 pF on vcasc
+error_network      p_track, q_track, p_ref, q_share T-switch whose middle     0
+                   node q_hold ties to the OA2 output, preset, dummies
+oa2                five-transistor follower, 2.5 uA tail, lvt PMOS pair       2.5
+                   W=80 L=8, lvt NMOS mirror W=30 L=10
+ramp_core          the blocks above, CR 24, Cf 4 and Cg 93 units of
+                   cap_mim_m3_1 10 x 10 um, drawn as one layout
 comparator         input switch, C1 = C2 = 5 units, stage 1 with a sampled    2.4
                    reference, AC-coupled stage 2, threshold stage, gated
                    output NOR
@@ -140,6 +140,21 @@ phase_driver       inverter pair giving each switch phase and its             DV
 adc_ctrl.sv        conversion FSM, 11-bit counter, synchronisers, test        DVDD
                    sequence
 =================  =========================================================  ==========
+
+4.1 Layout of ramp_core
+-----------------------
+
+ramp_core is drawn by layout/ramp_core.py with klayout.db (``make layout``)
+and measures 453 x 210 um. CR, Cf and Cg are one 13 x 13 array of 10 x 10 um
+cap_mim_m3_1 units with a ring of dummies tied to AVSS; the four Cf units
+sit round the centre among Cg and CR, and the CR units are placed
+symmetrically about the centre. G runs on met4 over Cg units only, so their
+AVSS plates shield it from the RAMP wiring, and the summing node runs alone
+on met5. The devices sit in one row below the array in guard rings, with the
+input pairs of OA1 and OA2 interdigitated between end dummies and the 200
+um2 sink in a ring of its own. The figure is drawn by layout/plot_layout.py.
+
+.. image:: ramp_core_layout.png
 
 5. Characteristics
 ==================

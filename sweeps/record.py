@@ -135,8 +135,10 @@ def crossings(config="sweeps/crossings.toml", output="doc/crossings.rst"):
         "",
         "Each short bench was run once with ``signoff sim sweeps/crossings.toml",
         "BENCH --corner CORNER --samples 0`` at the crossings below, without",
-        "mismatch. ramp_core is simulated as the configuration of the channel",
-        "lists it. A row that the bench judges is given as signoff printed it.",
+        "mismatch. The ramp bench simulates the extracted ramp_core, and the",
+        "loop benches the schematics of OA1, OA2 and the comparator. A row that",
+        "the bench judges is given as signoff printed it; signoff calls these",
+        "runs schematic because the bias block is simulated from its schematic.",
         "",
     ]
     for number, (bench, names) in enumerate(CROSSING_FIGURES.items(), 1):
