@@ -137,8 +137,8 @@ def crossings(config="sweeps/crossings.toml", output="doc/crossings.rst"):
         "BENCH --corner CORNER --samples 0`` at the crossings below, without",
         "mismatch. The ramp bench simulates the extracted ramp_core, and the",
         "loop benches the schematics of OA1, OA2 and the comparator. A row that",
-        "the bench judges is given as signoff printed it; signoff calls these",
-        "runs schematic because the bias block is simulated from its schematic.",
+        "the bench judges is given as signoff printed it, whose words 'on the",
+        "schematic' are kept although ramp_core is extracted in the ramp runs.",
         "",
     ]
     for number, (bench, names) in enumerate(CROSSING_FIGURES.items(), 1):
