@@ -95,7 +95,8 @@ synchronised reset closes preset, ramp_rst, p_ref, q_share, az1 and az2, so
 Cg, Q and the ramp are written to VPRESET and VREF_INIT. At the synchronised
 release preset opens and the sequence restarts at count 1074. The first
 VALID comes one full period later. The loop then adapts from VPRESET, which
-sits 30 mV below the lowest settled gate voltage, within 16 ramps.
+sits 27 mV below the lowest settled gate voltage of the crossings (sf,
+1.62 V, 85 C), within 16 ramps.
 
 3.3 Test mode
 -------------
@@ -159,47 +160,90 @@ um2 sink in a ring of its own. The figure is drawn by layout/plot_layout.py.
 5. Characteristics
 ==================
 
-The figures below come from one ``signoff run signoff/adc_channel.toml`` on
-2026-12-21, on the schematic with estimated wire loads (no block is drawn
-yet). Mismatch figures give the range of 10 fixed-seed samples. The ideal
-code of an input is floor((VIN - VREF_INIT) / LSB) with LSB = 1 V / 1024, and
-the five DC inputs sit mid-code at codes 51, 300, 512, 750 and 972.
+The figures below come from one ``signoff run`` of signoff/adc_channel.toml
+and of signoff/ramp_core.toml on 2026-12-22 (commit 604b1b8). ramp_core is
+simulated from its extracted layout in every bench that uses it; the bias,
+the comparator and the phase drivers are schematics with estimated wire
+loads, and the stability benches simulate the schematics of OA1, OA2 and the
+comparator's first stage. Mismatch figures give the range of 10 fixed-seed
+samples. The ideal code of an input is floor((VIN - VREF_INIT) / LSB) with
+LSB = 1 V / 1024, and the five DC inputs sit mid-code at codes 51, 300, 512,
+750 and 972.
 
 =============================  ==============  =============  =============  =============
 Figure                         Limit           tt             slow_cold      fast_hot
 =============================  ==============  =============  =============  =============
-Ramp end error (mV)            -10 to 10       -1.24 to 2.02  -2.53 to 0.84  0.25 to 3.68
-Adaptation in 16 ramps (mV)    at most 2       below 0.001    below 0.001    below 0.001
-Loop factor                    0.5 to 1.5      0.982          1.207          0.834
-Settled gate voltage (V)                       0.4445         0.5314         0.3656
-Span error (mV)                                0.71           -0.19          2.48
-DC code error (LSB)            3 (tt), 12      2              1              4
-Codes of the DC inputs                         51 299 511     51 299 511     51 299 510
-                                               748 970        749 971        747 968
+Ramp end error (mV)            -10 to 10       -0.34 to 0.82  -0.31 to 0.92  0.42 to 1.40
+Adaptation in 16 ramps (mV)    at most 2       below 0.001    below 0.001    0.001
+Loop factor                    0.5 to 1.5      0.947          1.163          0.802
+Settled gate voltage (V)                       0.4459         0.5326         0.3672
+Span error (mV)                                -0.74          -0.44          -0.05
+Held-end spread (mV)                           0.048          0.048          0.036
+DC code error (LSB)            3 (tt), 12      2              1              2
+Codes of the DC inputs                         50 299 511     50 299 511     50 299 510
+                                               749 970        749 971        748 970
 Test code, VREF_INIT           0 to 12         0              0              0
-Test code, VREF_LAST           1011 to 1023    1021           1023           1020
-Analog power (uW)              at most 30      18.4           15.7           21.0
-OA1 phase margin (deg)         at least 60     76.1           83.1           66.7
-OA2 phase margin (deg)         at least 60     76.0           77.4           74.9
+Test code, VREF_LAST           1011 to 1023    1022           1022           1021
+Analog power (uW)              at most 30      24.7           21.2           28.1
+OA1 phase margin (deg)         at least 60     72.5           69.6           67.3
+OA2 phase margin (deg)         at least 60     69.4           70.9           68.1
 Comparator stage 1 margin      at least 60     93.0           93.4           93.8
 (deg)
 =============================  ==============  =============  =============  =============
 
-The comparator block bench, run with ``signoff sim`` on the same tree (not
-part of ``signoff run``, since no row uses it), gave a trip 2.5 to 2.9 clocks
-after the ideal crossing over codes 1 to 1022 at tt, with a spread of 0.43
-clock. The plots below come from doc/plots.py, which runs the ramp and OA1
-loop benches at tt on the schematic.
+The ramp bench also prints the ramp's own shape from one settled ramp
+sampled at every count, against a line fitted over counts 6 to 1023, and
+the recovery of RAMP and of the sink gate, all on the extracted core. These
+figures feed the model and are not rows.
+
+=============================================  =======  =========  ========
+Figure                                         tt       slow_cold  fast_hot
+=============================================  =======  =========  ========
+Count 0 from the line (LSB)                    0.89     0.92       0.88
+Count 1 from the line (LSB)                    -0.08    -0.16      -0.22
+Worst step between counts less 1 LSB           -0.97    -1.08      -1.10
+Worst distance from the line (LSB)             0.89     0.92       0.88
+RAMP undershoot at the reset (mV)              0.21     0.18       13.4
+Sink gate overshoot after the first P step     14.2     15.1       6.5
+(mV)
+=============================================  =======  =========  ========
+
+Count 0 is the held start level, which sits above the running line by the
+step that OA1's input needs to let the ramp run; LAT absorbs it. The worst
+DNL step and the worst INL are both set by count 0 and 1.
+
+The drawn core has zero DRC errors in KLayout's deck and in Magic's full
+rules and matches its schematic in LVS (199 devices, 24 ports). Its wiring
+capacitance is 2245 fF and its area 101,900 um2.
+
+The crossings of process, supply, temperature and passives are recorded in
+crossings.rst (every short bench meets its row at the six crossings, and
+VPRESET sits 27.3 mV below the lowest settled gate voltage, at sf, 1.62 V
+and 85 C). Five mismatch samples of whole conversions at tt are recorded in
+mismatch.rst: the DC code error ranges from 1 to 5 LSB and the VREF_LAST
+test code from 1019 to 1023.
+
+The comparator block bench (``signoff sim``, not part of ``signoff run``,
+since no row uses it) gave a trip 2.1 to 3.4 clocks after the ideal
+crossing at the crossings. The plots below come from doc/plots.py, which
+runs the ramp bench on the extracted core and the OA1 loop bench at tt in
+plain ngspice with the kit's tt library.
 
 .. image:: ramp_adaptation.png
+
+.. image:: ramp_start.png
 
 .. image:: oa1_loop.png
 
 6. Verification status
 ======================
 
-The INL, DNL and noise rows, and the model's agreement with the transistors,
-come from a Python model that is not built yet. The OpenROAD flow of the
-logic, the layout of ramp_core, the four planted faults and the corner
-crossings outside CI are not built either. Each stands in signoff/pending
-with its reason.
+The INL, DNL and noise rows, and the model's agreement with the
+transistors, come from a Python model that is not built yet. The OpenROAD
+flow of the logic, the planted fault that must move a model figure and the
+logic fault are not built either. The ramp is not within 0.1 LSB of its line
+at count 1 at slow_cold and fast_hot, LAT is one count above what the
+end-to-end rule now gives, and .ci/run takes near an hour. Each stands in
+signoff/pending with its reason. The planted circuit fault (OA1's Miller
+capacitor returned past Rz) is caught by oa1_stability, and the layout fault
+(a Cg unit without its via3) by LVS.

@@ -250,6 +250,17 @@ before OA1 was built, and those of 10.2 from
    the schematic still met every row: oa1_loop gave 85.3 and 67.8 degrees
    and comparator_az 93.4 and 93.8 degrees at slow_cold and fast_hot.
 
+8.2 The adc bench outgrew the CI time
+   With the extracted core the adc bench took about 47 CPU-minutes at each
+   corner. A run of four periods showed 129,000 time points with a tenth of
+   them rejected: the 5 fF on the clock node, behind 100 Ohm, is a 0.5 ps
+   time constant that the step control resolved at every edge. The clock
+   node now carries no capacitor, since the logic's bridge input has none,
+   and the same four periods took 84,000 time points with 609 rejected. The
+   remaining points come from the clock's own edges (about 19 a clock), which
+   stay, so the adc runs still set .ci/run near an hour. The five mismatch
+   samples of doc/mismatch.rst ran with the deck before this change.
+
 9. Drawn core
 =============
 

@@ -14,13 +14,13 @@ The plan was reviewed before design work by reviewers who had only the
 specification and the plan, and a second reading of the changed plan found
 R8 and R9. A later reading of the plan found S1 and S2. The landed channel
 was then read as netlists and waveforms and run, which found F1 to F3, and
-the work on the drawn core found F4 to F7. The table gives each finding with
+the work on the drawn core found F4 to F9. The table gives each finding with
 its failing case, its severity, the fix and the test or run that covers it.
 "Not yet built" marks a cover that comes with a later part. Figures of R1 to
 S2 come from the ``signoff run`` of the first landing on the schematic,
 whose slow_cold and fast_hot runs were at 1.8 V (F4), except the OA1
 settling figures, which come from OA1's design runs outside the repository.
-Figures of F1 to F7 name their runs.
+Figures of F1 to F9 name their runs.
 
 .. list-table::
    :header-rows: 1
@@ -47,10 +47,11 @@ Figures of F1 to F7 name their runs.
    * - R3
      - slow_cold with VPRESET 0.43 V under VG ends ramp 16 2.9 mV off
      - serious
-     - VPRESET 0.335 V, 30 mV under the settled VG at ff, 1.62 V and 85 C
-       (0.3656 V); slow_cold gap 0.196 V against the 0.32 V limit; RST_N low
-       at power-up
-     - adaptation row at every corner; preset_gap_mv of the ramp bench
+     - VPRESET 0.335 V, 27.3 mV under the lowest settled VG of the
+       crossings (0.3623 V at sf, 1.62 V, 85 C, extracted core); slow_cold
+       gap 0.198 V against the 0.32 V limit; RST_N low at power-up
+     - adaptation row at every corner; preset_gap_mv of the ramp bench;
+       doc/crossings.rst
    * - R4
      - P steps 1 V down and pulls Q below AVSS in the first cycles
      - serious
@@ -147,7 +148,8 @@ Figures of F1 to F7 name their runs.
        samples it
      - minor
      - make target with mismatch samples of whole conversions
-     - not yet built
+     - ``make mismatch``, doc/mismatch.rst (DC code error 1 to 5 LSB over
+       five samples at tt)
    * - m12
      - the model's transistor comparison was not in the CPU budget
      - minor
@@ -196,7 +198,9 @@ Figures of F1 to F7 name their runs.
      - a comparator trip could kick RAMP through C2, or nbias through the
        stage-2 sinks, so that the held end depends on the input
      - minor
-     - F3_FIX
+     - none needed: the held end spreads 0.048, 0.048 and 0.036 mV over
+       conversions 17 to 21 (tt, slow_cold, fast_hot, extracted core,
+       ``signoff run``), against 0.022 mV at tt on the landed schematic
      - end_spread_mv of the adc bench at every corner
    * - F4
      - every deck set vdd=1.8 after the corner's own supply, and ngspice
@@ -227,4 +231,19 @@ Figures of F1 to F7 name their runs.
      - OA2 at 2.5 uA, pair W=80 L=8, mirror W=30 L=10: 49 to 73 nV/rtHz, the
        path 0.11 LSB at mid-scale before the memory factor (design notes 2.3)
      - benches/oa2_noise.sp; noise row from the model: not yet built
+   * - F8
+     - the code-51 input now first trips at count 57 at tt (extracted core,
+       ``signoff run``), so the end-to-end rule gives LAT = 6, while the
+       logic keeps LAT = 7 and every code reads about one low
+     - minor
+     - LAT stays 7 in this landing; dc_error is 2, 1 and 2 LSB. It is to be
+       fixed again with the model, which carries the comparator lag per code
+     - dc_error rows; listed in signoff/pending
+   * - F9
+     - at fast_hot RAMP undershoots its start level by 13.4 mV while the
+       reset brings it down (0.2 mV at tt and slow_cold)
+     - minor
+     - none: it settles before ramp_rst opens at count 1110, and the start
+       level is sampled by the comparator's auto-zero after that
+     - reset_undershoot_mv of the ramp bench on the extracted core
 

@@ -238,6 +238,9 @@ def mismatch(samples=5, config="signoff/adc_channel.toml", output="doc/mismatch.
     lines += [""]
     if run:
         lines += [f"signoff sim exited with {code}."]
+    else:
+        lines += ["This record was written from the run folders that the last",
+                  "``signoff sim`` of the adc bench left, not from a new run."]
     if len(folders) != samples + 1:
         lines += [f"Only {len(folders)} of {samples + 1} runs left a run folder: {first_error(text)}"]
     for row, verdict in rows.items():
