@@ -35,8 +35,10 @@ schematics with estimated wire loads.
 ## Results
 
 All figures below come from one `signoff run` of each configuration on
-2026-12-22, run side by side as .ci/run does, on commit 604b1b8 (the
-figures of this tree, whose later commits change documents only). Corners
+2026-12-22, run side by side as .ci/run does, on commit 604b1b8. Later
+commits change documents, signoff/pending and the record script only, and
+the .ci/run of the final tree on a fresh clone (3,436 s) gave the same row
+values. Corners
 are tt (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, high R and C) and
 fast_hot (ff, 1.98 V, 85 C, low R and C). Mismatch rows give the range of 10
 fixed-seed samples. signoff/ramp_core.toml gave SIGNOFF PASS, and
