@@ -37,7 +37,7 @@ schematics with estimated wire loads.
 All figures below come from one `signoff run` of each configuration on
 2026-12-22, run side by side as .ci/run does, on commit 604b1b8. Later
 commits change documents, signoff/pending and the record script only, and
-the .ci/run of the final tree on a fresh clone (3,436 s) gave the same row
+the .ci/run of commit e98a74b on a fresh clone (3,436 s) gave the same row
 values. Corners
 are tt (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, high R and C) and
 fast_hot (ff, 1.98 V, 85 C, low R and C). Mismatch rows give the range of 10
