@@ -17,6 +17,8 @@ XBIAS  nbias pbias vcasc vcmp avdd 0 bias
 * to G.
 Ivg    avdd    vg_ref 97.6n
 XMN_VG vg_ref vg_ref 0 0 sky130_fd_pr__nfet_01v8 W=25 L=8 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+* G is driven straight from the source: in the channel only Cg holds it, and
+* a series resistor would add noise of its own to the follower's.
 Vg     g       0 dc 0.44 ac 1
 
 * ----------------------------------------------------------------------------
@@ -26,7 +28,8 @@ Vg     g       0 dc 0.44 ac 1
 XOA2   g out out pbias avdd 0 oa2
 
 * sink on, summing node held at VREF_INIT
-Vsum   sum       0 0.4
+Vsum   sum_src   0 0.4
+Rsum   sum_src   sum 1k
 Von    ramp_on   0 {vdd}
 Voff   ramp_on_b 0 0
 XSRC   sum out ramp_on ramp_on_b vcasc avdd 0 ramp_source

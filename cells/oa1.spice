@@ -70,10 +70,10 @@ XSOURCE22 out   pbias AVDD  AVDD  sky130_fd_pr__pfet_01v8     W=2  L=2 nf=1 ad=0
 * Rz sets the level of the loop gain between its zero and the output pole.
 * A larger Rz settles the ramp start faster at fast_hot and takes margin from
 * the reset loop at slow_cold. 105 kOhm holds the start within 0.07 LSB of its
-* line from count 1 with 67 degrees in that loop. A poly resistor is used
+* line from count 1 on the schematic, and leaves 69.6 degrees in that loop. A poly resistor is used
 * because a triode device spreads 2:1 over the corners.
 XRZ       n1    nz    AVSS        sky130_fd_pr__res_high_po   W=0.35 L=105
-* 400 fF sets the unity-gain frequency near 10 MHz in the reset loop
+* 400 fF sets the unity-gain frequency at 6 to 10 MHz in the reset loop
 XCC       nz    out               sky130_fd_pr__cap_mim_m3_1  W=14 L=14 MF=1
 
 .ends oa1

@@ -58,8 +58,8 @@ XCR023 sum  RAMP sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
 XCR024 sum  RAMP sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
 
 * Cf, 4 units
-* 0.83 pF, large against Q's 20 fF of switch and wire load so that p_ref
-* moves Q by the whole end error
+* 0.83 pF, large against Q's 41 fF of switches and wiring (extracted), so
+* that p_ref moves Q by 95 % of the end error
 XCF001 Q    P    sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
 XCF002 Q    P    sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
 XCF003 Q    P    sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1

@@ -115,8 +115,9 @@ reads 0, and a comparator that trips at once reads 0 in both test codes.
 
 Each block is one SPICE subcircuit in cells/. The table gives the blocks
 with their supply current at tt. Bias, OA1, OA2 and the sink carry their
-design currents; the comparator's is the mean over a period from the
-comparator_block bench (``signoff sim``, tt, schematic).
+design currents; the comparator's is the mean over a period from one
+``signoff sim`` of the comparator_block bench at tt on the schematic, run on
+this tree (2.38 uA).
 
 =================  =========================================================  ==========
 Block              Contents                                                   AVDD (uA)
@@ -146,7 +147,7 @@ adc_ctrl.sv        conversion FSM, 11-bit counter, synchronisers, test        DV
 -----------------------
 
 ramp_core is drawn by layout/ramp_core.py with klayout.db (``make layout``)
-and measures 453 x 210 um. CR, Cf and Cg are one 13 x 13 array of 10 x 10 um
+and measures 484 x 211 um (bounding box of build/gds/ramp_core.gds). CR, Cf and Cg are one 13 x 13 array of 10 x 10 um
 cap_mim_m3_1 units with a ring of dummies tied to AVSS; the four Cf units
 sit round the centre among Cg and CR, and the CR units are placed
 symmetrically about the centre. G runs on met4 over Cg units only, so their
@@ -194,7 +195,8 @@ Comparator stage 1 margin      at least 60     93.0           93.4           93.
 The ramp bench also prints the ramp's own shape from one settled ramp
 sampled at every count, against a line fitted over counts 6 to 1023, and
 the recovery of RAMP and of the sink gate, all on the extracted core. These
-figures feed the model and are not rows.
+figures feed the model and are not rows. Count 1 is read from the samples
+that the same runs printed (vcount0 to vcount1023), against the same line.
 
 =============================================  =======  =========  ========
 Figure                                         tt       slow_cold  fast_hot
@@ -223,11 +225,14 @@ and 85 C). Five mismatch samples of whole conversions at tt are recorded in
 mismatch.rst: the DC code error ranges from 1 to 5 LSB and the VREF_LAST
 test code from 1019 to 1023.
 
-The comparator block bench (``signoff sim``, not part of ``signoff run``,
-since no row uses it) gave a trip 2.1 to 3.4 clocks after the ideal
-crossing at the crossings. The plots below come from doc/plots.py, which
-runs the ramp bench on the extracted core and the OA1 loop bench at tt in
-plain ngspice with the kit's tt library.
+The comparator block bench (``signoff sim``, schematic, not part of
+``signoff run``, since no row uses it) gave a trip 2.5 to 2.9 clocks after
+the ideal crossing over codes 1 to 1022 at tt, and 1.8 to 3.4 clocks at the
+crossings. The plots below come from doc/plots.py, which runs the ramp bench
+on the extracted core and the OA1 loop bench at tt in plain ngspice with the
+kit's tt library. That plain run reads the settled end about 0.3 mV above
+signoff's run of the same deck, whose model set-up differs; the table gives
+signoff's.
 
 .. image:: ramp_adaptation.png
 

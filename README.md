@@ -124,7 +124,7 @@ Run the tests (measurement code, deck rules and the logic bench):
 
     make test
 
-Run the whole channel at tt, with its logic, and print its codes (about 40
+Run the whole channel at tt, with its logic, and print its codes (about 48
 CPU-minutes):
 
     make channel
