@@ -1,0 +1,385 @@
+# ----------------------------------------------------------------------------
+# transistor_match.py  clock-free transistor codes of the whole channel
+# ----------------------------------------------------------------------------
+"""Codes of clock-free transistor runs of the channel, read as the logic reads COMP."""
+
+import argparse
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time as clock_time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+TEMPLATE = ROOT / "model" / "decks" / "match.sp"
+PHASE_DRIVER = ROOT / "cells" / "phase_driver.spice"
+CHANNEL = ROOT / "cells" / "adc_channel.spice"
+
+# count table of rtl/adc_ctrl.sv
+PERIOD = 1124
+RESULT = 1074
+LAST_READ = 1073
+SYNC_LAG = 2
+CODE_MAX = 1023
+ADC_CODES = 1024
+
+# levels read from the run
+END_COUNT = 1070
+SHARED_COUNT = 1123
+
+# time points
+START_FROM, START_TO = -2, 26
+TRIP_LAG, TRIP_SPAN = 3, 10
+TRIP_LOOKBACK = 4
+FINE_STEP_S = 10e-9
+TIME_RESOLUTION_S = 10e-12
+
+WAVE_COLUMNS = ["time", "v(comp)", "v(xadc.ramp)", "v(xadc.xcore.g)"]
+RUN_VALUES = ["t0_s", "clock_s", "tend_s", "vdd_v"]
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+LINE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})(?:\s|$)")
+PLACEHOLDER = re.compile(r"@([A-Z_]+)@")
+
+
+class MatchError(Exception):
+    """A run failed or its output can't be read, so no code is given."""
+
+
+# ----------------------------------------------------------------------------
+# Logic reading
+# ----------------------------------------------------------------------------
+
+def trip_code(k, lat):
+    """CODE for first synchronised count k (None for no trip), as the logic forms it."""
+    if k is None:
+        return CODE_MAX
+    return min(max(k - lat, 0), CODE_MAX)
+
+
+def trip_count(t_comp, t_start, clock):
+    """Count k the logic reads for COMP rising at t_comp, None if it reads no trip.
+
+    COMP high before the edge that ends count j gives k = j + 2. The logic reads
+    comp_sync up to count 1073, so a later rise reads as no trip.
+    """
+    if t_comp is None:
+        return None
+    j = math.floor((t_comp - t_start) / clock)
+    if j < 0:
+        raise MatchError(f"COMP rose {t_start - t_comp:.3g} s before count 0")
+    k = j + SYNC_LAG
+    return k if k <= LAST_READ else None
+
+
+def trip_window(vin, vref_init, vref_last):
+    """Counts around the expected trip that get fine time points."""
+    lsb = (vref_last - vref_init) / ADC_CODES
+    if lsb <= 0:
+        raise MatchError("VREF_LAST is not above VREF_INIT")
+    centre = min(max(math.floor((vin - vref_init) / lsb) + TRIP_LAG, 0), RESULT)
+    return max(centre - TRIP_SPAN, START_FROM), min(centre + TRIP_SPAN, RESULT)
+
+
+def input_for_code(code, vref_init=0.4, vref_last=1.4):
+    """DC input at the middle of a code."""
+    return vref_init + (code + 0.5) * (vref_last - vref_init) / ADC_CODES
+
+
+# ----------------------------------------------------------------------------
+# Waveforms
+# ----------------------------------------------------------------------------
+
+def value_at(time, values, t):
+    if not time[0] <= t <= time[-1]:
+        raise MatchError(f"no sample at {t:.6g} s, the run covers {time[0]:.6g} to {time[-1]:.6g} s")
+    return float(np.interp(t, time, values))
+
+
+def largest_step(time, t_from, t_to):
+    """Largest time step of any interval that overlaps t_from to t_to.
+
+    A step that ends or starts within 10 ps of the window's edge, the
+    resolution of the written time, is taken as outside.
+    """
+    inside = (time[1:] > t_from + TIME_RESOLUTION_S) & (time[:-1] < t_to - TIME_RESOLUTION_S)
+    if not inside.any():
+        raise MatchError(f"no time step between {t_from:.6g} and {t_to:.6g} s")
+    return float(np.max(np.diff(time)[inside]))
+
+
+def check_step(time, t_from, t_to, limit, what):
+    step = largest_step(time, t_from, t_to)
+    if step > limit + TIME_RESOLUTION_S:
+        raise MatchError(f"time step of {step * 1e9:.3g} ns over {what}, "
+                         f"limit {limit * 1e9:.3g} ns")
+
+
+def check_gated(time, comp, threshold, t_from, t_to):
+    """COMP must read low over a window where the comparator is gated."""
+    inside = (time >= t_from) & (time <= t_to)
+    high = inside & (comp >= threshold)
+    if high.any():
+        raise MatchError(f"COMP reads high at {time[np.argmax(high)]:.6g} s, "
+                         f"before count 0 with the comparator gated")
+
+
+def first_rise(time, comp, threshold, t_from, t_to):
+    """Time at which COMP first rises through threshold after t_from, or None."""
+    level = value_at(time, comp, t_from)
+    if level >= threshold:
+        raise MatchError(f"COMP is already high ({level:.3g} V) at count 0")
+    above = (time > t_from) & (time <= t_to) & (comp >= threshold)
+    if not above.any():
+        return None
+    i = int(np.argmax(above))
+    t_low, v_low = (time[i - 1], comp[i - 1]) if time[i - 1] >= t_from else (t_from, level)
+    return float(t_low + (threshold - v_low) * (time[i] - t_low) / (comp[i] - v_low))
+
+
+def ramp_reading(waves, ramp, t0, clock, vdd, lat):
+    """Trip, code, held end and preceding G of ramp 1 or 2."""
+    time, comp = waves["time"], waves["v(comp)"]
+    threshold = vdd / 2
+    t_start = t0 + ramp * PERIOD * clock
+
+    gate_from = time[0] if ramp == 1 else t_start - (PERIOD - RESULT - 1) * clock
+    check_gated(time, comp, threshold, gate_from, t_start)
+    check_step(time, t_start + START_FROM * clock, t_start + START_TO * clock, FINE_STEP_S,
+               f"counts {START_FROM} to {START_TO - 1} of ramp {ramp}")
+
+    t_comp = first_rise(time, comp, threshold, t_start, t_start + RESULT * clock)
+    k = trip_count(t_comp, t_start, clock)
+    if t_comp is not None:
+        check_step(time, t_comp - TRIP_LOOKBACK * clock, t_comp, FINE_STEP_S,
+                   f"the {TRIP_LOOKBACK} counts before the trip of ramp {ramp}")
+
+    # The logic samples COMP on the edge, so a rise that falls back before it
+    # is not a trip the logic would read.
+    if k is not None:
+        edge = t_start + (k - SYNC_LAG + 1) * clock
+        if value_at(time, comp, edge) < threshold:
+            raise MatchError(f"COMP of ramp {ramp} fell back before the edge at {edge:.6g} s")
+
+    return {
+        "k": k,
+        "code": trip_code(k, lat),
+        "t_comp_clk": None if t_comp is None else (t_comp - t_start) / clock,
+        "vend": value_at(time, waves["v(xadc.ramp)"], t_start + END_COUNT * clock),
+        "vg": value_at(time, waves["v(xadc.xcore.g)"], t_start - (PERIOD - SHARED_COUNT) * clock),
+    }
+
+
+# ----------------------------------------------------------------------------
+# ngspice output
+# ----------------------------------------------------------------------------
+
+def read_values(text, names):
+    """The last value printed under each name."""
+    found = {}
+    for line in text.splitlines():
+        match = LINE.match(line)
+        if match:
+            found[match[1].lower()] = float(match[2])
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MatchError(f"no value for {', '.join(missing)}")
+    values = {name: found[name] for name in names}
+    bad = [name for name, value in values.items() if not math.isfinite(value)]
+    if bad:
+        raise MatchError(f"value not finite: {', '.join(bad)}")
+    return values
+
+
+def read_waves(path):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise MatchError(f"{path}: no waveform file")
+    lines = path.read_text().splitlines()
+    if not lines or lines[0].split() != WAVE_COLUMNS:
+        raise MatchError(f"{path}: header is not {' '.join(WAVE_COLUMNS)}")
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        try:
+            row = [float(word) for word in line.split()]
+        except ValueError:
+            raise MatchError(f"{path}:{number}: not a row of numbers") from None
+        if len(row) != len(WAVE_COLUMNS):
+            raise MatchError(f"{path}:{number}: {len(row)} columns, expected {len(WAVE_COLUMNS)}")
+        rows.append(row)
+    if len(rows) < 2:
+        raise MatchError(f"{path}: fewer than two rows")
+    data = np.array(rows)
+    if not np.isfinite(data).all():
+        raise MatchError(f"{path}: value not finite")
+    if not (np.diff(data[:, 0]) > 0).all():
+        raise MatchError(f"{path}: time does not rise")
+    return {name: data[:, column] for column, name in enumerate(WAVE_COLUMNS)}
+
+
+def read_run(folder, vdd, lat):
+    """Both ramps of one finished run folder."""
+    folder = Path(folder)
+    log = folder / "run.log"
+    if not log.is_file():
+        raise MatchError(f"{log}: no log")
+    values = read_values(log.read_text(errors="replace"), RUN_VALUES)
+    if abs(values["vdd_v"] - vdd) > 1e-6:
+        raise MatchError(f"the run's supply is {values['vdd_v']} V, expected {vdd} V")
+    if values["clock_s"] <= 0:
+        raise MatchError("clock period is not positive")
+
+    waves = read_waves(folder / "waves.txt")
+    if waves["time"][-1] < values["tend_s"] * (1 - 1e-9):
+        raise MatchError(f"the run stopped at {waves['time'][-1]:.6g} s of {values['tend_s']:.6g} s")
+    check_step(waves["time"], waves["time"][0], waves["time"][-1], values["clock_s"], "the run")
+
+    result = {}
+    for ramp in (1, 2):
+        reading = ramp_reading(waves, ramp, values["t0_s"], values["clock_s"], vdd, lat)
+        result |= {
+            f"k{ramp}":          reading["k"],
+            f"code{ramp}":       reading["code"],
+            f"t_comp{ramp}_clk": reading["t_comp_clk"],
+            f"vend{ramp}":       reading["vend"],
+            f"vg{ramp}":         reading["vg"],
+        }
+    return result
+
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+def fill_template(template, fields):
+    """Deck text with every @NAME@ replaced; a name left over or unused fails."""
+    used = set(PLACEHOLDER.findall(template))
+    missing = used - fields.keys()
+    if missing:
+        raise MatchError(f"no value for {', '.join(sorted(missing))} in the deck template")
+    unused = fields.keys() - used
+    if unused:
+        raise MatchError(f"the deck template has no {', '.join(sorted(unused))}")
+    return PLACEHOLDER.sub(lambda match: str(fields[match[1]]), template)
+
+
+def write_deck(folder, header, netlist, vin, vpreset, vref_init, vref_last, clock):
+    trip_from, trip_to = trip_window(vin, vref_init, vref_last)
+    fields = {
+        "HEADER":       Path(header).resolve(),
+        "NETLIST":      Path(netlist).resolve(),
+        "PHASE_DRIVER": PHASE_DRIVER,
+        "CHANNEL":      CHANNEL,
+        "CLOCK":        f"{clock:.9g}",
+        "VREF_INIT":    f"{vref_init:.9g}",
+        "VREF_LAST":    f"{vref_last:.9g}",
+        "VPRESET":      f"{vpreset:.9g}",
+        "VIN":          f"{vin:.9g}",
+        "TRIP_FROM":    trip_from,
+        "TRIP_TO":      trip_to,
+    }
+    deck = Path(folder) / "deck.sp"
+    deck.write_text(fill_template(TEMPLATE.read_text(), fields))
+    return deck
+
+
+def run_ngspice(folder, program="ngspice", timeout=1800):
+    """Run deck.sp in folder into run.log, and return its CPU seconds."""
+    folder = Path(folder)
+    executable = shutil.which(program)
+    if executable is None:
+        raise MatchError(f"{program} is not on the path")
+    for stale in ("run.log", "waves.txt"):
+        (folder / stale).unlink(missing_ok=True)
+
+    # wait4 gives this child's own CPU time while other runs go on beside it
+    with open(folder / "run.log", "w") as log:
+        process = subprocess.Popen([executable, "-b", "deck.sp"], cwd=folder,
+                                   stdin=subprocess.DEVNULL, stdout=log, stderr=subprocess.STDOUT)
+    deadline = clock_time.monotonic() + timeout
+    while True:
+        pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+        if pid:
+            break
+        if clock_time.monotonic() > deadline:
+            process.kill()
+            os.wait4(process.pid, 0)
+            process.returncode = -9
+            raise MatchError(f"{folder}: ngspice ran past {timeout} s")
+        clock_time.sleep(0.2)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    if process.returncode != 0:
+        tail = (folder / "run.log").read_text(errors="replace").splitlines()[-5:]
+        raise MatchError(f"{folder}: ngspice exited with {process.returncode}: " + " | ".join(tail))
+    return usage.ru_utime + usage.ru_stime
+
+
+def transistor_codes(workdir: Path, header: Path, netlist: Path, vdd: float, vg_settled: float,
+                     inputs: list[float], lat: int, vref_init: float = 0.4, vref_last: float = 1.4,
+                     clock: float = 50e-9, jobs: int = 2) -> list[dict]:
+    """Codes of ramps 1 and 2 for each DC input, one run folder an input.
+
+    k is None and the code 1023 where the logic would read no trip.
+    """
+    if not inputs:
+        raise MatchError("no input to convert")
+    if jobs < 1:
+        raise MatchError("jobs must be at least 1")
+    for path in (header, netlist):
+        if not Path(path).is_file():
+            raise MatchError(f"{path}: no such file")
+    workdir = Path(workdir)
+
+    def convert(index, vin):
+        folder = workdir / f"input{index:02d}"
+        folder.mkdir(parents=True, exist_ok=True)
+        write_deck(folder, header, netlist, vin, vg_settled, vref_init, vref_last, clock)
+        cpu = run_ngspice(folder)
+        return {"vin": vin, **read_run(folder, vdd, lat), "cpu_s": cpu}
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = [pool.submit(convert, index, vin) for index, vin in enumerate(inputs)]
+        return [future.result() for future in futures]
+
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+
+def main(arguments):
+    environment = os.environ
+    parser = argparse.ArgumentParser(description="transistor codes of mid-code DC inputs")
+    parser.add_argument("workdir", type=Path)
+    parser.add_argument("codes", type=int, nargs="+")
+    parser.add_argument("--header", type=Path, default=environment.get("SIGNOFF_HEADER"))
+    parser.add_argument("--netlist", type=Path, default=environment.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--vdd", type=float, default=environment.get("SIGNOFF_VDD"))
+    parser.add_argument("--vg", type=float, required=True)
+    parser.add_argument("--lat", type=int, required=True)
+    parser.add_argument("--jobs", type=int, default=2)
+    options = parser.parse_args(arguments)
+    if options.header is None or options.netlist is None or options.vdd is None:
+        raise MatchError("header, netlist and vdd come from the options or SIGNOFF_*")
+
+    inputs = [input_for_code(code) for code in options.codes]
+    results = transistor_codes(options.workdir, options.header, options.netlist, float(options.vdd),
+                               options.vg, inputs, options.lat, jobs=options.jobs)
+    for code, result in zip(options.codes, results):
+        for name, value in result.items():
+            text = "none" if value is None else f"{value:.6g}"
+            print(f"c{code}_{name} = {text}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main(sys.argv[1:]))
+    except (MatchError, OSError) as error:
+        print(f"transistor_match.py: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,225 @@
+# ----------------------------------------------------------------------------
+# test_model.py  arithmetic of the behavioural model
+# ----------------------------------------------------------------------------
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model import characterise as ch                     # noqa: E402
+from model import equations as eq                        # noqa: E402
+from model import spice                                  # noqa: E402
+from model.bench import logic_lat                        # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+T = eq.CLOCK
+
+
+def ideal_samples(slope_error=0.0, kick=0.0):
+    """A straight 1 V ramp from 0.4 V over 1024 counts, held before and after."""
+    t = np.arange(-60 * T, 1074 * T, 5e-9)
+    slope = (1 + slope_error) / (1024 * T)
+    v = 0.4 + slope * np.clip(t, 0, 1024 * T)
+    v = v + np.where(t > 1024 * T, kick, 0.0)
+    return t, v
+
+
+def channel(lag_codes=(1, 1022), lags=(3.0, 3.0), lat=6, **ramp):
+    r = eq.ramp_from_samples(*ideal_samples(**ramp))
+    return eq.Channel(r, eq.Comparator(np.array(lag_codes), np.array(lags)), lat)
+
+
+# ----------------------------------------------------------------------------
+# Linearity
+# ----------------------------------------------------------------------------
+
+def test_ideal_ramp_has_no_inl_or_dnl():
+    inl, dnl = eq.linearity(channel().transitions())
+    assert abs(eq.worst(inl)) < 1e-3
+    assert abs(eq.worst(dnl)) < 1e-3
+
+
+def test_code_edges_follow_lag_and_lat():
+    # edge c lies where the ramp, less the lag, meets the start of count c + LAT - 2
+    levels = channel(lags=(3.0, 3.0), lat=6).transitions()
+    assert levels[0] == pytest.approx(0.4 + (1 + 6 - 2 - 3.0) / 1024, abs=1e-6)
+    levels = channel(lags=(2.0, 2.0), lat=6).transitions()
+    assert levels[0] == pytest.approx(0.4 + (1 + 6 - 2 - 2.0) / 1024, abs=1e-6)
+
+
+def test_slope_error_gives_gain_error():
+    # a ramp 1 % steep spans the 1022 code edges in 1 % less input
+    levels = channel(slope_error=0.01).transitions()
+    span_lsb = (levels[-1] - levels[0]) * 1024
+    assert span_lsb == pytest.approx(1022 * 1.01, rel=1e-4)
+    inl, dnl = eq.linearity(levels)
+    assert abs(eq.worst(inl)) < 1e-3
+
+
+def test_extra_lag_at_low_end_gives_dnl():
+    # half a clock more lag at code 1 pulls its edge down by half an LSB
+    inl, dnl = eq.linearity(channel(lag_codes=(1, 2, 1022), lags=(3.5, 3.0, 3.0)).transitions())
+    assert dnl[0] == pytest.approx(0.5, abs=0.01)
+    assert abs(eq.worst(dnl[1:])) < 0.01
+    # the same at the top end narrows code 1022
+    inl, dnl = eq.linearity(channel(lag_codes=(1, 1022, 1023), lags=(3.0, 3.0, 3.5)).transitions())
+    assert dnl[-1] == pytest.approx(-0.5, abs=0.01)
+
+
+def test_worst_keeps_sign_in_both_orders():
+    assert eq.worst([0.2, -0.5]) == -0.5
+    assert eq.worst([-0.5, 0.2]) == -0.5
+    assert eq.worst([0.5, -0.2]) == 0.5
+    assert eq.worst([-0.2, 0.5]) == 0.5
+    with pytest.raises(eq.ModelError):
+        eq.worst([0.1, np.nan])
+    with pytest.raises(eq.ModelError):
+        eq.worst([])
+
+
+# ----------------------------------------------------------------------------
+# Codes as the logic reads them
+# ----------------------------------------------------------------------------
+
+def test_code_rule_and_clipping():
+    c = channel(lags=(0.0, 0.0), lat=6)
+    # crossing inside count 300 gives k = 302 and code 296
+    assert c.code(0.4 + 300.5 / 1024) == 296
+    # just before and after the edge that starts count 301
+    assert c.code(0.4 + 300.99 / 1024) == 296
+    assert c.code(0.4 + 301.01 / 1024) == 297
+    assert c.code(0.3) == 0
+    assert c.code(1.45) == 1023
+
+
+def test_kick_after_ramp_on_can_reach_a_top_input():
+    # an input above the ramp's end is crossed only if the kick lifts the hold
+    vin = 0.4 + 1.0005
+    assert channel(kick=0.0).code(vin) == 1023
+    # lifted 2 mV in count 1024, it trips there: k = 1026, code 1020
+    assert channel(kick=0.002, lags=(0.0, 0.0)).code(vin) == 1020
+    assert channel(kick=0.002).ramp.held_end == pytest.approx(1.402, abs=1e-6)
+
+
+# ----------------------------------------------------------------------------
+# Loop and noise
+# ----------------------------------------------------------------------------
+
+def test_loop_factor_and_memory():
+    assert eq.loop_factor(1.0, 27.0, 4.0, 104.0) == pytest.approx(1.0)
+    assert eq.ramp_memory(1.0) == pytest.approx(np.sqrt(1.5))
+    assert eq.ramp_memory(1.29) == pytest.approx(1.3815, abs=0.0005)
+    assert eq.gate_memory(1.0) == pytest.approx(1.0)
+    assert eq.gate_memory(0.5) == pytest.approx(1 / np.sqrt(0.75))
+    for a in (0.0, 2.0, 2.3, -0.1):
+        with pytest.raises(eq.ModelError):
+            eq.ramp_memory(a)
+
+
+def test_window_mean_of_white_noise():
+    f = np.linspace(0, 2e9, 2_000_001)
+    s = np.full_like(f, 1e-16)
+    # one-sided white density S over a window T leaves a mean of variance S/(2T)
+    assert eq.window_mean(f, s, 25.6e-6) == pytest.approx(1e-16 / (2 * 25.6e-6), rel=0.01)
+    assert eq.window_mean(f, s, 12.8e-6) == pytest.approx(1e-16 / (2 * 12.8e-6), rel=0.01)
+
+
+def test_difference_of_white_noise():
+    f = np.linspace(0, 1e6, 100_001)
+    s = np.full_like(f, 1e-16)
+    # two uncorrelated samples of band-limited white noise: twice its variance
+    assert eq.difference(f, s, 26e-6) == pytest.approx(2 * 1e-16 * 1e6, rel=0.01)
+    # a delay far below 1/bandwidth cancels almost all of it
+    assert eq.difference(f, s, 1e-9) < 0.001 * 2e-10
+
+
+def test_ktc():
+    assert np.sqrt(eq.BOLTZMANN * 300 / 1e-12) == pytest.approx(64.36e-6, rel=1e-3)
+    assert eq.ktc_charge(300, 1e-12) == pytest.approx(64.36e-18, rel=1e-3)
+
+
+def test_noise_terms_refuse_bad_values():
+    terms = eq.NoiseTerms()
+    terms.add("a", 0.3)
+    terms.add("b", 0.4)
+    assert terms.total == pytest.approx(0.5)
+    with pytest.raises(eq.ModelError):
+        terms.add("c", np.nan)
+    with pytest.raises(eq.ModelError):
+        terms.add("d", -0.1)
+
+
+# ----------------------------------------------------------------------------
+# Missing or garbled characterisation
+# ----------------------------------------------------------------------------
+
+def test_short_ramp_fails():
+    t, v = ideal_samples()
+    with pytest.raises(eq.ModelError):
+        eq.ramp_from_samples(t[t < 500 * T], v[t < 500 * T])
+    with pytest.raises(eq.ModelError):
+        eq.ramp_from_samples(t, np.where(t > 300 * T, np.nan, v))
+    with pytest.raises(eq.ModelError):
+        eq.ramp_from_samples(t, 1.8 - v)
+
+
+def test_comparator_lag_must_be_usable():
+    with pytest.raises(eq.ModelError):
+        eq.Comparator(np.array([5]), np.array([3.0]))
+    with pytest.raises(eq.ModelError):
+        eq.Comparator(np.array([1, 2]), np.array([3.0, np.inf]))
+    lag = eq.Comparator(np.array([1022, 1]), np.array([4.0, 2.0]))
+    assert lag(511.5) == pytest.approx(3.0)
+
+
+def test_figures_need_every_name(tmp_path):
+    assert spice.figures("a_mv = 1.5\nb = -2e-3\n", ["a_mv", "b"]) == {"a_mv": 1.5, "b": -2e-3}
+    with pytest.raises(spice.SimulationError):
+        spice.figures("a_mv = 1.5\n", ["a_mv", "b"])
+    with pytest.raises(spice.SimulationError):
+        spice.figures("a_mv = 1.5\na_mv = 1.6\n", ["a_mv"])
+
+
+def test_table_rejects_garbled_file(tmp_path):
+    good = tmp_path / "good.dat"
+    good.write_text(" time v(ramp)\n 0 0.4\n 1e-9 0.5\n 2e-9 0.6\n")
+    assert spice.table(good)["v(ramp)"][2] == pytest.approx(0.6)
+    with pytest.raises(spice.SimulationError):
+        spice.table(tmp_path / "missing.dat")
+    bad = tmp_path / "bad.dat"
+    bad.write_text(" time v(ramp)\n 0 0.4\n 1e-9 nan?\n 2e-9 0.6\n")
+    with pytest.raises(spice.SimulationError):
+        spice.table(bad)
+
+
+def test_capacitor_units_from_netlist():
+    units = ch.capacitor_units(CASES / "model_cells.spice")
+    assert units == {"cr": 3, "cf": 2, "cg": 4, "c1": 1, "c2": 1}
+    assert ch.wiring(CASES / "model_cells.spice", "ramp_core", "g") == pytest.approx(3e-15)
+    assert ch.wiring(CASES / "model_cells.spice", "ramp_core", "sum", "ramp") == pytest.approx(2e-15)
+    with pytest.raises(spice.SimulationError):
+        ch.capacitor_units(CASES / "model_cells_no_cg.spice")
+
+
+def test_gate_for_current():
+    gate = np.linspace(0.3, 0.6, 301)
+    current = 1e-9 * np.exp(gate / 0.04)
+    target = 1e-9 * np.exp(0.45 / 0.04)
+    assert ch.gate_for_current(gate, current, target) == pytest.approx(0.45, abs=1e-6)
+    with pytest.raises(spice.SimulationError):
+        ch.gate_for_current(gate, current, 1.0)
+
+
+def test_lat_is_read_from_the_logic(tmp_path):
+    assert logic_lat() in range(3, 12)
+    rtl = tmp_path / "adc_ctrl.sv"
+    rtl.write_text("module adc_ctrl #(\n  parameter int LAT = 9\n) ();\nendmodule\n")
+    assert logic_lat(rtl) == 9
+    rtl.write_text("module adc_ctrl ();\nendmodule\n")
+    with pytest.raises(spice.SimulationError):
+        logic_lat(rtl)
