@@ -4,7 +4,7 @@
 
 PYTHON  ?= python3
 BUILD   := build
-LAT     ?= 7
+LAT     ?= 6
 
 .PHONY: all rtl test clean
 
@@ -18,7 +18,7 @@ clean:
 # ----------------------------------------------------------------------------
 # LAT must equal the default of adc_ctrl.sv; another value builds a trial copy.
 
-.PHONY: logic
+.PHONY: logic flow
 
 rtl:
 	mkdir -p $(BUILD)/rtl
@@ -31,11 +31,14 @@ logic:
 	    benches/logic_tb.sv rtl/adc_ctrl.sv
 	vvp -n $(BUILD)/logic/logic_tb.vvp
 
+flow:
+	$(PYTHON) flow/run.py
+
 # ----------------------------------------------------------------------------
 # Tests and plots
 # ----------------------------------------------------------------------------
 
-.PHONY: plots channel
+.PHONY: plots model-plots channel
 
 channel: rtl
 	signoff sim signoff/adc_channel.toml adc --corner tt
@@ -50,19 +53,31 @@ test:
 plots:
 	$(PYTHON) doc/plots.py
 
+# from the records that make model-records leaves
+model-plots:
+	$(PYTHON) doc/model_plots.py
+
 # ----------------------------------------------------------------------------
 # Records outside CI
 # ----------------------------------------------------------------------------
 # Each writes its record under doc/, failures too, and takes a long time:
 # crossings about ten CPU-minutes, mismatch five adc runs of about half an hour.
 
-.PHONY: crossings mismatch
+.PHONY: crossings mismatch model-records linearity
 
 crossings: rtl layout
 	$(PYTHON) sweeps/record.py crossings
 
 mismatch: rtl layout
 	$(PYTHON) sweeps/record.py mismatch
+
+# the model at every corner, about 5 CPU-minutes a corner
+model-records: layout
+	$(PYTHON) sweeps/record.py model
+
+# 33 inputs on the clock-free transistor channel at tt, about 10 CPU-minutes
+linearity: layout
+	$(PYTHON) sweeps/record.py linearity
 
 # ----------------------------------------------------------------------------
 # Layout

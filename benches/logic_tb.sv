@@ -6,7 +6,7 @@
 
 module logic_tb;
 
-  parameter int LAT = 7;
+  parameter int LAT = 6;
 
   // --------------------------------------------------------------------------
   // Clock and device
@@ -53,6 +53,35 @@ module logic_tb;
     .sel_init  (sel_init),
     .sel_last  (sel_last),
     .comp_en   (comp_en)
+  );
+
+  // CODE reads 0 for every k up to LAT, so a second device with LAT = 0
+  // shows the trip count itself for the early trips.
+  logic [9:0] raw_code;
+
+  adc_ctrl #(.LAT(0)) raw (
+    .clk       (clk),
+    .rst_n     (rst_n),
+    .test      (test),
+    .comp      (comp),
+    .code      (raw_code),
+    .valid     (),
+    .test_last (),
+    .ramp_on   (),
+    .ramp_rst  (),
+    .p_track   (),
+    .q_track   (),
+    .p_ref     (),
+    .q_share   (),
+    .q_hold    (),
+    .preset    (),
+    .az1       (),
+    .az2       (),
+    .sample    (),
+    .hold_ref  (),
+    .sel_init  (),
+    .sel_last  (),
+    .comp_en   ()
   );
 
   always #(CLOCK_PERIOD / 2) clk = !clk;
@@ -144,6 +173,7 @@ module logic_tb;
   int         model_k        = -1;
   bit         model_test     = 1'b0;   // TEST at the edge that ends count 1072
   int         model_code     = 0;
+  int         model_raw_code = 0;      // code of the LAT = 0 device
   bit         model_last     = 1'b0;
   bit         model_valid    = 1'b0;
   realtime    release_edge   = 0;
@@ -186,10 +216,13 @@ module logic_tb;
       if (model_count == 1074 && !model_first) begin
         model_valid = 1'b1;
         model_last  = model_extended;
-        if (model_k >= 0)
-          model_code = clip_code(model_k);
-        else
-          model_code = model_extended ? 0 : 1023;
+        if (model_k >= 0) begin
+          model_code     = clip_code(model_k);
+          model_raw_code = (model_k > 1023) ? 1023 : model_k;
+        end else begin
+          model_code     = model_extended ? 0 : 1023;
+          model_raw_code = model_code;
+        end
       end
 
       if (model_count == 1075) begin
@@ -268,6 +301,9 @@ module logic_tb;
         fail($sformatf("test_last is %b, model %b (count %0d)",
                        test_last, model_last, model_count));
     end
+    if (!(model_powerup && fall_edges < 1) && raw_code !== 10'(model_raw_code))
+      fail($sformatf("code with LAT = 0 is %0d, model %0d (count %0d)",
+                     raw_code, model_raw_code, model_count));
   end
 
   // unknown outputs after the first edge of reset
@@ -445,6 +481,7 @@ module logic_tb;
     fall_edges      = 0;
     rise_edges      = 0;
     model_code      = 0;
+    model_raw_code  = 0;
     model_last      = 1'b0;
     model_valid     = 1'b0;
     #0.01;

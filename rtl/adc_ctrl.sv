@@ -5,9 +5,9 @@
 `timescale 1ns/1ps
 
 // LAT is fixed from the whole-channel run at tt: the mid-code input of code 51
-// gave its first synchronised high count at k = 58.
+// gave its first synchronised high count at k = 57.
 module adc_ctrl #(
-  parameter int LAT = 7
+  parameter int LAT = 6
 ) (
   input  logic       clk,
   input  logic       rst_n,

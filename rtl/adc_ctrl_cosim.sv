@@ -7,7 +7,7 @@
 // d_cosim maps ports in declaration order, each vector most significant bit
 // first, so one input and one output vector keep the bridge order fixed.
 module adc_ctrl_cosim #(
-  parameter int LAT = 7
+  parameter int LAT = 6
 ) (
   input  logic [3:0]  din,
   output logic [26:0] dout
