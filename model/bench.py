@@ -87,6 +87,7 @@ def noise_budget(p: dict) -> eq.NoiseTerms:
     terms.add("comparator", refer * np.sqrt(eq.difference(f, s, delay, p["comparator_shape"](f))) / lsb)
     terms.add("ktc_x", refer * np.sqrt(eq.BOLTZMANN * kelvin / p["cx"]) / lsb)
     terms.add("ktc_c1", np.sqrt(eq.BOLTZMANN * kelvin / p["c1"]) / lsb)
+    terms.add("ktc_ref", refer * np.sqrt(eq.BOLTZMANN * kelvin / p["cref"]) / lsb)
     return terms
 
 
@@ -146,7 +147,8 @@ def figures(c: dict, corner: ch.Corner, lat: int) -> tuple[dict, eq.Channel]:
         temp=corner.temp, span=ramp.span, gm_over_i=spectra["sink_gm_over_i"], a=a,
         spectra=spectra["spectra"], sink_current=spectra["sink_current_na"] * 1e-9,
         cf=c["cf"], cg=c["cg"], cq=c["cq"], cx=comp["cx_farad"], c1=comp["c1_farad"],
-        c2=comp["c2_farad"], comparator_frequency=comp["frequency"],
+        c2=comp["c2_farad"], cref=c["units"]["cref"] * c["unit"],
+        comparator_frequency=comp["frequency"],
         comparator_psd=comp["input_psd"], comparator_shape=shape))
 
     out = {

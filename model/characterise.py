@@ -28,6 +28,7 @@ ARRAYS = {
     "cg": ("ramp_core", {"g", "avss"}),
     "c1": ("comparator_caps", {"x", "s"}),
     "c2": ("comparator_caps", {"x", "ramp"}),
+    "cref": ("comparator_stage1", {"reference", "avss"}),
 }
 UNIT = re.compile(r"^x\S*\s+(\S+)\s+(\S+)\s+sky130_fd_pr__cap_mim_m3_1\s+(.*)$", re.I)
 WIRE = re.compile(r"^c\S*\s+(\S+)\s+(\S+)\s+([-+0-9.eE]+)\s*$", re.I)

@@ -258,7 +258,8 @@ def mismatch(samples=5, config="signoff/adc_channel.toml", output="doc/mismatch.
 MODEL_CORNERS = ["tt", "slow_cold", "fast_hot"]
 MODEL_FIGURES = ["inl_lsb", "dnl_lsb", "noise_lsb", "noise_oa2_lsb", "noise_sink_lsb",
                  "noise_oa2_sampled_lsb", "noise_ktc_cf_lsb", "noise_ktc_cg_lsb", "noise_oa1_lsb",
-                 "noise_comparator_lsb", "noise_ktc_x_lsb", "noise_ktc_c1_lsb", "lag_low_clk",
+                 "noise_comparator_lsb", "noise_ktc_x_lsb", "noise_ktc_c1_lsb", "noise_ktc_ref_lsb",
+                 "lag_low_clk",
                  "lag_mid_clk", "lag_high_clk", "lag_spread_clk", "model_loop_factor",
                  "model_gm_over_i", "model_span_mv", "model_settled_end_mv", "code_match_lsb"]
 RECORDS = Path("build/records")

@@ -199,7 +199,7 @@ def test_table_rejects_garbled_file(tmp_path):
 
 def test_capacitor_units_from_netlist():
     units = ch.capacitor_units(CASES / "model_cells.spice")
-    assert units == {"cr": 3, "cf": 2, "cg": 4, "c1": 1, "c2": 1}
+    assert units == {"cr": 3, "cf": 2, "cg": 4, "c1": 1, "c2": 1, "cref": 1}
     assert ch.wiring(CASES / "model_cells.spice", "ramp_core", "g") == pytest.approx(3e-15)
     assert ch.wiring(CASES / "model_cells.spice", "ramp_core", "sum", "ramp") == pytest.approx(2e-15)
     with pytest.raises(spice.SimulationError):
@@ -223,3 +223,45 @@ def test_lat_is_read_from_the_logic(tmp_path):
     rtl.write_text("module adc_ctrl ();\nendmodule\n")
     with pytest.raises(spice.SimulationError):
         logic_lat(rtl)
+
+
+def test_codes_from_a_saved_corner():
+    from model.codes import channel_from_record
+    t, v = ideal_samples()
+    record = {"ramp_t": t.tolist(), "ramp_v": v.tolist(), "lat": 6,
+              "lag": {"1": 0.0, "1022": 0.0}}
+    assert channel_from_record(record).code(0.4 + 300.5 / 1024) == 296
+    record["lat"] = 5
+    assert channel_from_record(record).code(0.4 + 300.5 / 1024) == 297
+    for broken in ({"lat": 6}, {**record, "lag": {"1": "slow", "1022": 0.0}},
+                   {**record, "ramp_v": record["ramp_v"][:50]}):
+        with pytest.raises(eq.ModelError):
+            channel_from_record(broken)
+
+
+def test_noise_budget_terms_with_known_answers():
+    from model.bench import noise_budget
+    f = np.linspace(0, 2e9, 2_000_001)
+    white = np.full_like(f, 1e-16)
+    zero = np.zeros_like(f)
+    p = dict(temp=26.85, span=1.0, gm_over_i=25.0, a=1.0,
+             spectra={"oa2_ramp": (f, white), "sink": (f, zero), "oa2_track": (f, zero),
+                      "oa1": (f, zero)},
+             sink_current=1e-7, cf=1e-12, cg=24e-12, cq=1e-12, cx=2e-12, c1=1e-12,
+             c2=1e-12, cref=2e-12, comparator_frequency=f, comparator_psd=zero,
+             comparator_shape=lambda x: np.ones_like(x))
+    terms = noise_budget(p).terms
+    lsb = 1 / 1024
+    k_mid = 0.5004883 * 25.0
+    mid = 512.5 * 50e-9
+    # OA2 white density averaged over the half ramp, times the memory sqrt(1.5)
+    assert terms["oa2"] == pytest.approx(k_mid * np.sqrt(1e-16 / (2 * mid)) * np.sqrt(1.5) / lsb,
+                                         rel=0.01)
+    # kT/C of X at 300 K referred to the ramp by Cx/C2 = 2
+    assert terms["ktc_x"] == pytest.approx(2 * np.sqrt(1.380649e-23 * 300 / 2e-12) / lsb, rel=1e-3)
+    assert terms["ktc_c1"] == pytest.approx(np.sqrt(1.380649e-23 * 300 / 1e-12) / lsb, rel=1e-3)
+    # the share leaves sqrt(kT Cf Cg/(Cf+Cg))/Cg on G, times k_mid, at a = 1
+    series = 24e-12 / 25
+    assert terms["ktc_cg"] == pytest.approx(
+        k_mid * np.sqrt(1.380649e-23 * 300 * series) / 24e-12 / lsb, rel=1e-3)
+    assert terms["sink"] == 0 and terms["comparator"] == 0

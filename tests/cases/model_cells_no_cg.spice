@@ -14,3 +14,6 @@ Cw3 sum RAMP 2e-15
 XC1_1 x s sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
 XC2_1 x ramp sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
 .ends comparator_caps
+.subckt comparator_stage1 reference AVSS
+XCREF1 reference AVSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
+.ends comparator_stage1
