@@ -65,26 +65,66 @@ Cw_ramp  ramp  AVSS 30f
 
 .subckt comparator_stage1 gate x out vcmp pbias az1 az1_b AVDD AVSS
 
-* tail, 1.5 uA
-* six pbias units, because one wide device gives only 0.8 uA
-XMP_TAIL1  tail pbias AVDD AVDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMP_TAIL2  tail pbias AVDD AVDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMP_TAIL3  tail pbias AVDD AVDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMP_TAIL4  tail pbias AVDD AVDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMP_TAIL5  tail pbias AVDD AVDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMP_TAIL6  tail pbias AVDD AVDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* tail gate filter
+* The tail copies the pbias branch twelve times, noise included, and the
+* part the mirror does not cancel is largest at ff and 85 C. A long NMOS
+* (0.3 to 0.9 MOhm) and 1 pF to AVDD put a pole near 0.3 MHz in the tail
+* gate line, which carries no DC current.
+XMN_FILTER pbias AVDD tail_gate AVSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XCFILTER1  tail_gate AVDD sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
+XCFILTER2  tail_gate AVDD sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
+XCFILTER3  tail_gate AVDD sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
+XCFILTER4  tail_gate AVDD sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
+XCFILTER5  tail_gate AVDD sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
+
+* tail, 3 uA
+* twelve pbias units, because one wide device gives only 0.8 uA; the pair's
+* white noise falls with its current
+XMP_TAIL1  tail tail_gate AVDD AVDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP_TAIL2  tail tail_gate AVDD AVDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP_TAIL3  tail tail_gate AVDD AVDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP_TAIL4  tail tail_gate AVDD AVDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP_TAIL5  tail tail_gate AVDD AVDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP_TAIL6  tail tail_gate AVDD AVDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP_TAIL7  tail tail_gate AVDD AVDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP_TAIL8  tail tail_gate AVDD AVDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP_TAIL9  tail tail_gate AVDD AVDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP_TAIL10 tail tail_gate AVDD AVDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP_TAIL11 tail tail_gate AVDD AVDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP_TAIL12 tail tail_gate AVDD AVDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * input pair
-* lvt with bulk at the tail, so the tail keeps about 0.1 V at ss and -40 C;
-* W=8 stays near weak inversion with small drains, and L=0.75 sets a gain
-* near 23, enough to hold the coupled-node leakage to under 1 LSB
-XMP_REF    mirror reference tail tail sky130_fd_pr__pfet_01v8_lvt W=8 L=0.75 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMP_IN     out gate tail tail sky130_fd_pr__pfet_01v8_lvt W=8 L=0.75 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* lvt, W=48 L=1 near weak inversion (gm/I about 17) for low white noise,
+* with a gain near 40, above the 23 that holds the coupled-node leakage
+* under 1 LSB. The bulk sits at AVDD. At ff and 85 C the body effect
+* adds about 0.14 V to |VGS| and so to the pair's VDS (0.38 V), which holds
+* the gain between 38 and 42 over corners. At ss the tail is within 0.1 V
+* of AVDD, so the body effect vanishes there and the tail keeps its 0.1 V.
+XMP_REF    mirror reference tail AVDD sky130_fd_pr__pfet_01v8_lvt W=48 L=1 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
+XMP_IN     out gate tail AVDD sky130_fd_pr__pfet_01v8_lvt W=48 L=1 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
 
-* mirror
-* small gates keep the mirror pole far above the output pole
-XMN_DIODE  mirror mirror AVSS AVSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMN_OUT    out mirror AVSS AVSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* mirror, degenerated
+* A saturated nfet in this kit has about twice the long-channel thermal
+* noise, so the mirror current is set by triode source devices (gate at
+* AVDD, about 0.2 MOhm), which give half the noise current of a saturated
+* sink with the same headroom. lvt top devices keep the mirror node within
+* 20 mV of the out level at every corner.
+XMN_DIODE  mirror mirror diode_source AVSS sky130_fd_pr__nfet_01v8_lvt W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN_RDIODE diode_source AVDD AVSS AVSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMN_OUT    out mirror out_source AVSS sky130_fd_pr__nfet_01v8_lvt W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN_ROUT   out_source AVDD AVSS AVSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* output load
+* The output pole sets the comparator's noise bandwidth, about 1.2 MHz with
+* stage 2 attached, which keeps stage 1 under 0.2 LSB while the trip delay
+* spread stays under 1 clock. The load sits inside stage 1, so a noise run
+* of this stage alone sees most of it. The NMOS gate is inverted at the out
+* level at every corner. The hvt PMOS gate to AVDD is inverted only where
+* AVDD - out is large, so it adds least at ss and 1.62 V and most at ff and
+* 1.98 V, where the noise is highest. Supply noise coupled through it
+* refers to X divided by the stage gain.
+XMN_LOAD   AVSS out AVSS AVSS sky130_fd_pr__nfet_01v8 W=1.5 L=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMP_LOAD   AVDD out AVDD AVDD sky130_fd_pr__pfet_01v8_hvt W=2 L=1.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * az1 transmission gate
 * X sits near vcmp, where at ss and 1.62 V a regular pair is off, so both
@@ -118,6 +158,7 @@ XCREF10    reference AVSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
 
 * wire and Y bottom-plate load estimates
 Cw_tail       tail       AVSS 5f
+Cw_tail_gate  tail_gate  AVSS 5f
 Cw_mirror     mirror     AVSS 5f
 Cw_out        out        AVSS 8f
 Cw_reference  reference  AVSS 20f

@@ -321,3 +321,46 @@ before OA1 was built, and those of 10.2 from
    spread of 0.4 clock over codes 1 to 1022 at tt and 0.9 clock at fast_hot
    (comparator_block bench). The trip delay near both ramp ends is yet to be
    carried into the model's INL and DNL.
+
+11. Model
+=========
+
+11.1 Comparator noise found by the model
+   The first run of the model bench (``signoff sim`` at tt, before stage 1
+   was changed)
+   put the comparator's term at 0.92 LSB and the total at 1.01 LSB, against
+   0.5 LSB. Stage 1 had a gain of 23 and a 3 dB bandwidth near 6 MHz on its
+   own (2.5 MHz with stage 2 attached), and its input-referred density was
+   88 nV/rtHz white and 1.4 uV/rtHz at 1 kHz. Its W=1 L=1 NMOS mirror made
+   85 % of that noise. The ramp moves X by only about 0.5 mV a clock, so
+   nothing in the comparator needs such a bandwidth, and the auto-zero
+   leaves the difference of the noise between az1 opening and the trip,
+   which keeps most of the flicker. The plan's budget of 50 uV at X had
+   assumed a bandwidth that the stage did not have.
+
+   Stage 1 was redrawn: a 3 uA tail (twelve pbias units) behind an RC filter
+   on its gate, an lvt W=48 L=1 pair with its bulk at AVDD, an lvt W=2 L=1
+   mirror on triode W=0.5 L=20 source devices, and a gate-capacitor load on
+   the output that sets about 1.2 MHz with stage 2 attached. The attempts
+   on the way are listed below, each with the comparator term at tt from
+   the stage-1 noise run, before stage 2 was attached.
+
+   ===============================================================  ==========================
+   Attempt                                                          Result
+   ===============================================================  ==========================
+   long saturated mirror W=0.5 L=10 (L=20), 1.5 uA                  0.53 (0.65) LSB
+   saturated W=0.5 L=20 mirror, 3 uA                                2.17 LSB, pair near triode
+   saturated lvt mirror, W=24 L=2 pair, 3 uA                        0.24 tt, 0.32 fast_hot
+   L=2 pair (gain 96), degenerated mirror                           0.21 tt, 0.28 fast_hot,
+                                                                    delay spread 1.3 clocks
+   MIM load on a W=48 L=1.5 pair                                    0.17, delay spread 1.5 to
+                                                                    3.2 clocks
+   pair bulk at its tail                                            fast_hot gain 41 against
+                                                                    62 at tt
+   W=48 L=1 pair, degenerated mirror, gate-capacitor load (kept)    0.16 tt, 0.14 slow_cold,
+                                                                    0.18 fast_hot
+   ===============================================================  ==========================
+
+   The comparator now draws about 1.5 uA more at tt. comparator_az gives
+   92.4, 93.2 and 92.4 degrees, and the comparator block bench delays of
+   2.6 to 4.1 clocks with a spread over codes of 0.36 to 0.91 clock.
