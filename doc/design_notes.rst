@@ -317,10 +317,12 @@ before OA1 was built, and those of 10.2 from
    lowest codes.
 
 10.2 Comparator delay
-   The comparator trips 2.2 to 3.5 clocks after the ideal crossing, with a
-   spread of 0.4 clock over codes 1 to 1022 at tt and 0.9 clock at fast_hot
-   (comparator_block bench). The trip delay near both ramp ends is yet to be
-   carried into the model's INL and DNL.
+   The first comparator tripped 2.2 to 3.5 clocks after the ideal crossing,
+   with a spread of 0.4 clock over codes 1 to 1022 at tt and 0.9 clock at
+   fast_hot (comparator_block bench). The redrawn one (11.1) trips 2.6 to
+   4.1 clocks late with a spread of 0.36 to 0.91 clock. The model measures
+   the lag per code near both ramp ends and at mid-scale at every corner and
+   carries it into INL and DNL (11.2).
 
 11. Model
 =========
@@ -364,3 +366,26 @@ before OA1 was built, and those of 10.2 from
    The comparator now draws about 1.5 uA more at tt. comparator_az gives
    92.4, 93.2 and 92.4 degrees, and the comparator block bench delays of
    2.6 to 4.1 clocks with a spread over codes of 0.36 to 0.91 clock.
+
+11.2 The last code edge after the ramp stopped
+   A code edge c lies where the comparator, tripping a lag d after the
+   crossing, meets the clock edge that starts count c + LAT - 2, so the
+   ramp must still run at count c + LAT - 2 - d. For c = 1023 and LAT = 7
+   that is count 1024.3 to 1024.6 with the redrawn comparator, after
+   ramp_on falls. The last edge then sits at the held end and code 1022
+   widens by 0.52 to 0.73 LSB (model at tt, slow_cold and fast_hot), over
+   the 0.5 LSB DNL limit. The same held with the first comparator and
+   LAT = 6 (0.62 to 0.83 LSB). LAT = 6 puts edge 1023 at count 1023.2 to
+   1023.6 and edge 1 at count 1.2 to 2.1, both on the rising ramp, and the
+   worst DNL falls to 0.37 LSB. Mid-code inputs then read about one code
+   high. The end-to-end rule of the plan (first synchronised count of the
+   code-51 input less 51, here 58 - 51) is kept as a check only.
+
+11.3 Flow
+   Detailed routing takes the pin-access points that global routing found
+   (-no_pin_access), which saves about 100 s of CPU with the same result on
+   this design. OpenSTA's violation counts crashed (signal 11) unless
+   report_check_types ran first, so flow/report.tcl runs it first. The
+   reset set's clear is a data path from two flops to asynchronous pins,
+   and its recovery and removal checks are timed at both corners; the
+   figure script fails if they are missing.

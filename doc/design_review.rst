@@ -16,6 +16,7 @@ R8 and R9. A later reading of the plan found S1 and S2. The landed channel
 was then read as netlists and waveforms and run, which found F1 to F3, and
 the work on the drawn core found F4 to F9. The table gives each finding with
 its failing case, its severity, the fix and the test or run that covers it.
+The model and the flow, built last, found M1 to M5.
 "Not yet built" marks a cover that comes with a later part. Figures of R1 to
 S2 come from the ``signoff run`` of the first landing on the schematic,
 whose slow_cold and fast_hot runs were at 1.8 V (F4), except the OA1
@@ -69,12 +70,12 @@ Figures of F1 to F9 name their runs.
      - noise budget worked at the wrong corner, without the loop's memory
      - serious
      - budget at slow_cold with the loop factor term
-     - noise row from the model: not yet built
+     - noise row from the model, every term printed at every corner
    * - R7
      - a 10 um2 sink adds 0.38 LSB of flicker noise
      - serious
      - sink of 200 um2 (W=25 L=8); its gate is in OA2's load
-     - oa2_stability with the sink as load; noise row: not yet built
+     - oa2_stability with the sink as load; noise row (noise_sink_lsb)
    * - R8
      - a ramp ending 30 mV high, or a comparator stuck high, passes the test
        codes
@@ -142,7 +143,8 @@ Figures of F1 to F9 name their runs.
      - minor
      - LAT measured end to end; the lag is constant once settled (77 ns at
        tt), settling within one clock is not met (0.6 LSB after one clock)
-     - dc_error rows; model DNL: not yet built
+     - dc_error rows; model DNL, which takes the settled ramp's start
+       sampled every 5 ns
    * - m11
      - C1/C2 mismatch is the largest gain error of a real part and no row
        samples it
@@ -153,8 +155,8 @@ Figures of F1 to F9 name their runs.
    * - m12
      - the model's transistor comparison was not in the CPU budget
      - minor
-     - clock-free transistor run of the same inputs
-     - not yet built
+     - clock-free transistor run of the same inputs, one input a run
+     - model_match row at tt (about 15 CPU-seconds an input)
    * - S1
      - a comparator lag of 8 clocks compresses code 1 to 3.6 LSB and makes
        code 1022 0.44 LSB wide, while a constant-delay model passes INL and
@@ -163,7 +165,10 @@ Figures of F1 to F9 name their runs.
      - the trip delay is to be measured on transistors near both ramp ends
        (codes 1 to 20 and 1003 to 1022) at each corner and used in the
        model's INL and DNL, with a lag limit set from those rows
-     - not yet built (model); listed in signoff/pending
+     - the model bench measures the lag at codes 1 to 20, 256 to 768 and
+       1003 to 1022 and prints lag_low_clk, lag_mid_clk and lag_high_clk;
+       the inl and dnl rows use it code by code. No separate lag limit was
+       set, because the DNL row bounds its effect
    * - S2
      - released with TEST high, the loop adapts on every second ramp only and
        a good part reads 0 at VREF_LAST at slow_cold
@@ -230,15 +235,15 @@ Figures of F1 to F9 name their runs.
      - minor
      - OA2 at 2.5 uA, pair W=80 L=8, mirror W=30 L=10: 49 to 73 nV/rtHz, the
        path 0.11 LSB at mid-scale before the memory factor (design notes 2.3)
-     - benches/oa2_noise.sp; noise row from the model: not yet built
+     - benches/oa2_noise.sp; noise row (noise_oa2_lsb)
    * - F8
      - the code-51 input now first trips at count 57 at tt (extracted core,
        ``signoff run``), so the end-to-end rule gives LAT = 6, while the
        logic keeps LAT = 7 and every code reads about one low
      - minor
-     - LAT stays 7 in this landing; dc_error is 2, 1 and 2 LSB. It is to be
-       fixed again with the model, which carries the comparator lag per code
-     - dc_error rows; listed in signoff/pending
+     - LAT stayed 7 in that landing. It was then refitted with the model,
+       which carries the comparator lag per code (M2)
+     - dc_error rows; dnl row
    * - F9
      - at fast_hot RAMP undershoots its start level by 13.4 mV while the
        reset brings it down (0.2 mV at tt and slow_cold)
@@ -246,4 +251,43 @@ Figures of F1 to F9 name their runs.
      - none: it settles before ramp_rst opens at count 1110, and the start
        level is sampled by the comparator's auto-zero after that
      - reset_undershoot_mv of the ramp bench on the extracted core
-
+   * - M1
+     - the first model run put the comparator's noise at 0.92 LSB and the
+       total at 1.01 LSB at tt (limit 0.5): stage 1 had a W=1 L=1 mirror and
+       a bandwidth near 2.5 MHz with stage 2 attached
+     - serious
+     - stage 1 redrawn: 3 uA tail behind a gate filter, lvt W=48 L=1 pair,
+       degenerated mirror, gate-capacitor load for about 1.2 MHz (design
+       notes 11.1)
+     - noise row at every corner (noise_comparator_lsb, noise_oa1_lsb);
+       comparator_stability; power
+   * - M2
+     - with the redrawn comparator the code-51 input first trips at k = 58,
+       so the end-to-end rule gives LAT = 7, which needs code edge 1023
+       after ramp_on falls at count 1024 and widens code 1022 by 0.5 to
+       0.7 LSB at every corner (model)
+     - serious
+     - LAT = 6, so that every code edge lies on the rising ramp; mid-code
+       inputs then read about one code high (design notes 11.2)
+     - dnl row at every corner; dc_error rows; the comparator load fault
+   * - M3
+     - the release of the reset synchroniser reaches the sequence logic from
+       its first stage (reset_next from reset_meta), so a release near a
+       clock edge can leave that flop settling while it is read
+     - minor
+     - none: the next edge is 50 ns away, far beyond the settling time of a
+       sky130 flop, and the reset set is released through both stages
+     - logic bench reset cases (RTL only)
+   * - M4
+     - the model's comparator noise run leaves stage 2 off stage 1's output
+       (about 19 fF), so it reads the comparator term about 12 % high
+     - minor
+     - none: the estimate errs high
+     - noise row
+   * - M5
+     - the model takes the comparator lag from a comparator on a copy of the
+       ramp through 2 kOhm, while on the channel the second ramp after
+       release trips about 0.2 clock earlier than the first
+     - minor
+     - none: the codes of both agree within the model_match row
+     - model_match row at tt

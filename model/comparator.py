@@ -20,6 +20,9 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model import spice  # noqa: E402
+
 decks = Path(__file__).resolve().parent / "decks"
 ngspice = "ngspice"
 
@@ -102,19 +105,7 @@ def run_deck(folder, text):
 
 def printed_values(text, names):
     """The last value printed under each name."""
-    found = {}
-    for line in text.splitlines():
-        match = PRINTED.match(line)
-        if match:
-            found[match[1].lower()] = float(match[2])
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise SimulationError(f"nothing printed for {', '.join(missing)}")
-    values = {name: found[name] for name in names}
-    bad = [name for name, value in values.items() if not math.isfinite(value)]
-    if bad:
-        raise SimulationError(f"printed value not finite: {', '.join(bad)}")
-    return values
+    return spice.last_values(text, names, SimulationError, PRINTED)
 
 
 def read_columns(path, names):

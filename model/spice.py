@@ -67,6 +67,24 @@ def figures(output: str, names: list[str]) -> dict[str, float]:
     return values
 
 
+def last_values(text: str, names: list[str], error=SimulationError,
+                pattern: re.Pattern = FIGURE) -> dict[str, float]:
+    """The last value printed under each name; every name must be there and finite."""
+    found = {}
+    for line in text.splitlines():
+        match = pattern.match(line)
+        if match:
+            found[match[1].lower()] = float(match[2])
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise error(f"nothing printed for {', '.join(missing)}")
+    values = {name: found[name] for name in names}
+    bad = [name for name, value in values.items() if not np.isfinite(value)]
+    if bad:
+        raise error(f"printed value not finite: {', '.join(bad)}")
+    return values
+
+
 def table(path: Path) -> dict[str, np.ndarray]:
     """Read a wrdata file written with wr_singlescale and wr_vecnames."""
     if not path.is_file():

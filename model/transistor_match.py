@@ -16,6 +16,9 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model import spice  # noqa: E402
+
 ROOT = Path(__file__).resolve().parents[1]
 TEMPLATE = ROOT / "model" / "decks" / "match.sp"
 PHASE_DRIVER = ROOT / "cells" / "phase_driver.spice"
@@ -181,19 +184,7 @@ def ramp_reading(waves, ramp, t0, clock, vdd, lat):
 
 def read_values(text, names):
     """The last value printed under each name."""
-    found = {}
-    for line in text.splitlines():
-        match = LINE.match(line)
-        if match:
-            found[match[1].lower()] = float(match[2])
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise MatchError(f"no value for {', '.join(missing)}")
-    values = {name: found[name] for name in names}
-    bad = [name for name, value in values.items() if not math.isfinite(value)]
-    if bad:
-        raise MatchError(f"value not finite: {', '.join(bad)}")
-    return values
+    return spice.last_values(text, names, MatchError, LINE)
 
 
 def read_waves(path):

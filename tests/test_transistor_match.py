@@ -278,9 +278,9 @@ def test_run_values_are_read():
 
 def test_missing_or_failed_value_fails():
     text = (cases / "match_run.log").read_text()
-    with pytest.raises(match.MatchError, match="no value for vdd_v"):
+    with pytest.raises(match.MatchError, match="nothing printed for vdd_v"):
         match.read_values(text.replace("vdd_v", "vdd_x"), match.RUN_VALUES)
-    with pytest.raises(match.MatchError, match="no value for tend_s"):
+    with pytest.raises(match.MatchError, match="nothing printed for tend_s"):
         match.read_values(text.replace("1.157000000000e-04", "failed"), match.RUN_VALUES)
 
 

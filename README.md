@@ -110,8 +110,10 @@ and its end error row). Its last line is the verdict, and only
 is listed in signoff/pending. It also needs ngspice 45 with d_cosim and its
 Icarus bridge, Icarus Verilog 13, Magic and Netgen (used by signoff's DRC
 and LVS), KLayout's Python module (`$PYTHON_EXE`, for the layout script),
-GNU make, Python 3 with pytest, and the SKY130 PDK under `$PDK_ROOT`
-(sky130A, combined models). matplotlib is needed only for `make plots`.
+OpenROAD, Yosys and OpenROAD-flow-scripts under `$FLOW_HOME` (platform
+sky130hd), GNU make, Python 3 with NumPy and pytest, and the SKY130 PDK under
+`$PDK_ROOT` (sky130A, combined models, sky130_fd_sc_hd Liberty). matplotlib
+is needed only for the plots.
 
 ## Use
 
@@ -120,19 +122,38 @@ Build the layout of ramp_core (build/gds/ramp_core.gds) and check it:
     make layout
     signoff extract signoff/ramp_core.toml ramp_core
 
-Run the tests (measurement code, deck rules and the logic bench):
+Run the tests (measurement code, model arithmetic, deck rules and the logic
+bench):
 
     make test
 
+Run the model at one corner: it characterises the blocks through signoff's
+netlists at that corner, prints INL, DNL, every noise term and the
+comparator lag, and at tt compares its codes with the clock-free transistor
+channel (about 6 CPU-minutes at tt):
+
+    signoff sim signoff/adc_channel.toml model --corner slow_cold
+
+The run leaves model.json in its folder
+(build/signoff/adc_channel.sim.model/spec/model/CORNER/model/), and
+`python3 model/codes.py MODEL_JSON VIN ...` prints the codes of chosen
+inputs from it.
+
 Run the whole channel at tt, with its logic, and print its codes (about 48
+CPU-minutes), or the logic through the stock OpenROAD flow (about 4
 CPU-minutes):
 
     make channel
+    make flow
 
 Records outside CI, written under doc/ with failures too: `make crossings`
 (the short benches at six crossings of process, supply, temperature and
-passives, doc/crossings.rst) and `make mismatch` (five mismatch samples of
-whole conversions at tt, doc/mismatch.rst).
+passives, doc/crossings.rst), `make mismatch` (five mismatch samples of
+whole conversions at tt, doc/mismatch.rst), `make model-records` (the model
+at every corner with all 1023 code edges, doc/model_records.rst) and
+`make linearity` (33 inputs on the clock-free transistor channel at tt
+against the model, doc/linearity.rst). `make plots` and `make model-plots`
+redraw the datasheet's figures.
 
 `bash .ci/run` builds everything, runs the tests and `signoff run` on each
 configuration in signoff/, and prints signoff/pending.
@@ -144,8 +165,10 @@ configuration in signoff/, and prints signoff/pending.
 | cells/ | one SPICE subcircuit a block |
 | rtl/ | adc_ctrl.sv and its d_cosim wrapper |
 | benches/ | ngspice decks, the logic testbench and measure.py, which turns bench samples into figures |
+| model/ | the Python model, its characterisation decks and the clock-free transistor comparison |
+| flow/ | OpenROAD flow configuration, constraints and the script that runs it and reads its figures |
 | layout/ | klayout.db script of ramp_core and its picture |
 | signoff/ | adc_channel.toml, ramp_core.toml, the locked limits copies, pending |
-| sweeps/ | the crossings configuration and the script that writes the crossing and mismatch records |
-| doc/ | datasheet, design review, design notes, records, plots and their generator |
-| tests/ | tests of measure.py and the decks, their cases, and the planted faults |
+| sweeps/ | the crossings and linearity configurations and the script that writes the records |
+| doc/ | datasheet, design review, design notes, records, plots and their generators |
+| tests/ | tests of the measurement code, model and flow reading, their cases, and the planted faults |
