@@ -24,12 +24,36 @@ capacitor ratio, so it is set by Cf/(Cf+Cg) = 4/97.
 
 A continuous-time comparator sums the input and the ramp on node X through
 C1 = C2, auto-zeroes both of its stages before every ramp, and trips at one
-X level, so its offset and the ramp's start level cancel. The logic captures
-the first synchronised trip count k and gives CODE = k - LAT, clipped to 0 to
-1023. In test mode the input switch converts VREF_INIT and VREF_LAST in
-turn, so a tester checks each part's ramp from two codes.
+X level, so its offset and the ramp's start level cancel. Its first stage is
+held to about 1.2 MHz, which sets the comparator's noise bandwidth. The
+logic captures the first synchronised trip count k and gives CODE = k - LAT,
+clipped to 0 to 1023. In test mode the input switch converts VREF_INIT and
+VREF_LAST in turn, so a tester checks each part's ramp from two codes.
 
-2. Pins
+2. Block diagram
+================
+
+The diagram below shows the signal path. Logic signals are in lower case.
+
+::
+
+  IBIAS --> bias --> pbias, vcasc, vcmp (to every block)
+
+              +---------------------------- ramp_core ---------------------------+
+  VREF_INIT --+--> OA1 (+)        CR (24 units) with ramp_rst across it          |
+              |    OA1 (-) = sum <-- cascoded sink (W=25 L=8), gate from OA2 ----+--> RAMP
+              |    G (Cg, 93 units) --> OA2 follower --> sink gate               |
+              |    Q (Cf, 4 units) <-- q_track / q_share T-switch (q_hold)       |
+              |    P <-- p_track (RAMP) / p_ref (VREF_LAST)                      |
+  VPRESET ----+--> preset --> G                                                  |
+              +------------------------------------------------------------------+
+
+  VIN, VREF_INIT, VREF_LAST --> input switch --> S --||-- X --||-- RAMP   (C1 = C2)
+  X --> stage 1 --> Y --> stage 2 --> threshold stage --> gated NOR --> COMP
+  CLK, RST_N, TEST, COMP --> adc_ctrl.sv --> CODE[9:0], VALID, TEST_LAST, phases
+  phases --> phase drivers (DVDD) --> switch gates
+
+3. Pins
 =======
 
 The channel pins are listed below. Analog and logic supplies are separate
@@ -54,10 +78,10 @@ VALID        output     one clock high when CODE is new
 TEST_LAST    output     high when CODE came from VREF_LAST in test mode
 ===========  =========  ====================================================
 
-3. Operation
+4. Operation
 ============
 
-3.1 Conversion sequence
+4.1 Conversion sequence
 -----------------------
 
 The counter runs from 0 to 1123, so a conversion takes 56.2 us (17.8 kS/s).
@@ -84,10 +108,17 @@ Count          Action
 =============  =============================================================
 
 The input held at count 1114 is converted by the next ramp, and its code
-appears at that period's count 1074. No trip reads 1023. LAT is fixed in the
-logic from the end-to-end run at tt with the mid-code input of code 51.
+appears at that period's count 1074. No trip reads 1023.
 
-3.2 Reset
+COMP high before the clock edge that ends count j is first seen
+synchronised in count k = j + 2. LAT = 6 places every code edge, 1 to 1023,
+on the rising ramp at every corner: the comparator trips 3.4 to 4.3 clocks
+after the ramp crosses the input, so code edge c lies where the ramp stood
+at count c + 4 less that lag. A larger LAT would put edge 1023 after
+ramp_on falls and widen code 1022. Mid-code inputs read about one code
+high as a result.
+
+4.2 Reset
 ---------
 
 RST_N low opens every switch at once. On the second clock edge after it the
@@ -98,7 +129,7 @@ VALID comes one full period later. The loop then adapts from VPRESET, which
 sits 27 mV below the lowest settled gate voltage of the crossings (sf,
 1.62 V, 85 C), within 16 ramps.
 
-3.3 Test mode
+4.3 Test mode
 -------------
 
 With TEST high the conversions alternate between VREF_INIT and VREF_LAST,
@@ -110,7 +141,7 @@ left alone. Its code is k - LAT like any other and no trip reads 0, so a
 ramp ending high reads low by its error, a ramp ending more than 12 LSB low
 reads 0, and a comparator that trips at once reads 0 in both test codes.
 
-4. Blocks
+5. Blocks
 =========
 
 Each block is one SPICE subcircuit in cells/. The table gives the blocks
@@ -143,7 +174,7 @@ adc_ctrl.sv        conversion FSM, 11-bit counter, synchronisers, test        DV
                    sequence
 =================  =========================================================  ==========
 
-4.1 Layout of ramp_core
+5.1 Layout of ramp_core
 -----------------------
 
 ramp_core is drawn by layout/ramp_core.py with klayout.db (``make layout``)

@@ -6,8 +6,9 @@
     python3 sweeps/record.py crossings     doc/crossings.rst
     python3 sweeps/record.py mismatch      doc/mismatch.rst
     python3 sweeps/record.py mismatch --written   the same from the last run's folders
-    python3 sweeps/record.py model         doc/model_records.rst
+    python3 sweeps/record.py model [CORNER ...]   doc/model_records.rst
     python3 sweeps/record.py linearity     doc/linearity.rst
+    python3 sweeps/record.py linearity --written   the same from the last run's folder
 
 Every run is recorded, failures too: a bench that does not finish or prints
 no figure is written as failed with the reason that signoff gave.
@@ -62,7 +63,7 @@ def run_bench(config, bench, corner, samples=0):
         match = ROW.match(line.strip())
         if match:
             rows[match[1]] = match[2]
-    name = Path(config).stem if config.startswith("signoff/") else "crossings"
+    name = Path(config).stem
     folder = Path("build/signoff") / f"{name}.sim.{bench}" / "spec" / bench
     return result.returncode, text, rows, folder
 
@@ -265,23 +266,37 @@ MODEL_FIGURES = ["inl_lsb", "dnl_lsb", "noise_lsb", "noise_oa2_lsb", "noise_sink
 RECORDS = Path("build/records")
 
 
-def model(config="signoff/adc_channel.toml", output="doc/model_records.rst"):
-    """The model bench at every corner; keeps each corner's parameters and code edges."""
+def model(config="signoff/adc_channel.toml", output="doc/model_records.rst", corners=None):
+    """The model bench at the corners asked for; keeps each corner's parameters,
+    code edges and state under build/records, and writes the record from all
+    corners kept there."""
     import json
     import shutil
     RECORDS.mkdir(parents=True, exist_ok=True)
-    results = {}
-    for corner in MODEL_CORNERS:
+    for corner in corners or MODEL_CORNERS:
         code, text, rows, folder = run_bench(config, "model", corner)
         saved = folder / corner / "model" / "model.json"
-        figures = {}
-        if code == 0 and saved.exists():
-            shutil.copy(saved, RECORDS / f"model_{corner}.json")
-            figures = json.loads(saved.read_text())["figures"]
+        figures = json.loads(saved.read_text())["figures"] if saved.exists() else {}
         missing = [name for name in MODEL_FIGURES[:3] if name not in figures]
-        state = "ran" if code == 0 and not missing else f"failed: {first_error(text)}"
-        results[corner] = (state, figures, rows)
+        # a run away from tt leaves the tt-only model_match row unmeasured
+        state = "ran" if saved.exists() and not missing else f"failed: {first_error(text)}"
+        if saved.exists():
+            shutil.copy(saved, RECORDS / f"model_{corner}.json")
+        (RECORDS / f"model_{corner}.state.json").write_text(json.dumps(
+            {"state": state, "rows": {row: verdict for row, verdict in rows.items()
+                                      if row != "model_match" or corner == "tt"}}))
         print(f"model {corner}: {state}", flush=True)
+
+    results = {}
+    for corner in MODEL_CORNERS:
+        kept = RECORDS / f"model_{corner}.state.json"
+        if not kept.exists():
+            results[corner] = ("not run", {}, {})
+            continue
+        state = json.loads(kept.read_text())
+        saved = RECORDS / f"model_{corner}.json"
+        figures = json.loads(saved.read_text())["figures"] if saved.exists() else {}
+        results[corner] = (state["state"], figures, state["rows"])
 
     lines = [
         "..",
@@ -319,9 +334,15 @@ def model(config="signoff/adc_channel.toml", output="doc/model_records.rst"):
 # Longer transistor linearity check at tt
 # ----------------------------------------------------------------------------
 
-def linearity(config="sweeps/linearity.toml", output="doc/linearity.rst"):
+def linearity(config="sweeps/linearity.toml", output="doc/linearity.rst", run=True):
     import json
-    code, text, rows, folder = run_bench(config, "linearity", "tt")
+    if run:
+        code, text, rows, folder = run_bench(config, "linearity", "tt")
+    else:
+        folder = Path("build/signoff") / f"{Path(config).stem}.sim.linearity" / "spec" / "linearity"
+        log = folder / "tt" / "command.log"
+        text = log.read_text() if log.exists() else "no command.log"
+        code = 0 if "model_minus_transistors_worst" in text else 1
     saved = folder / "tt" / "model" / "linearity.json"
     lines = [
         "..",
@@ -368,9 +389,9 @@ def main(arguments):
     if arguments[:1] == ["mismatch"]:
         return mismatch(run="--written" not in arguments)
     if arguments[:1] == ["model"]:
-        return model()
+        return model(corners=arguments[1:] or None)
     if arguments[:1] == ["linearity"]:
-        return linearity()
+        return linearity(run="--written" not in arguments)
     print("usage: record.py crossings|mismatch|model|linearity", file=sys.stderr)
     return 2
 
