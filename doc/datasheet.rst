@@ -112,7 +112,7 @@ appears at that period's count 1074. No trip reads 1023.
 
 COMP high before the clock edge that ends count j is first seen
 synchronised in count k = j + 2. LAT = 6 places every code edge, 1 to 1023,
-on the rising ramp at every corner: the comparator trips 3.4 to 4.3 clocks
+on the rising ramp at every corner: the comparator trips 2.8 to 4.4 clocks
 after the ramp crosses the input, so code edge c lies where the ramp stood
 at count c + 4 less that lag. A larger LAT would put edge 1023 after
 ramp_on falls and widen code 1022. Mid-code inputs read about one code
@@ -408,7 +408,8 @@ clocks with a spread over codes of 0.55 to 1.32 clocks, the largest at sf,
 ======================
 
 Every row of the specification has its bench, and every row is met at
-every corner in the run of 6.1, the stretch row included. Four planted
+every corner in the run of 6.1, the stretch row included. Both
+configurations gave SIGNOFF PASS there. Four planted
 faults are patches that ``signoff run`` applies to a copy of the project,
 and each is caught by the row named below.
 

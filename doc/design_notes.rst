@@ -371,12 +371,12 @@ before OA1 was built, and those of 10.2 from
    A code edge c lies where the comparator, tripping a lag d after the
    crossing, meets the clock edge that starts count c + LAT - 2, so the
    ramp must still run at count c + LAT - 2 - d. For c = 1023 and LAT = 7
-   that is count 1024.3 to 1024.6 with the redrawn comparator, after
+   that is count 1024.2 to 1024.4 with the redrawn comparator, after
    ramp_on falls. The last edge then sits at the held end and code 1022
    widens by 0.52 to 0.73 LSB (model at tt, slow_cold and fast_hot), over
    the 0.5 LSB DNL limit. The same held with the first comparator and
    LAT = 6 (0.62 to 0.83 LSB). LAT = 6 puts edge 1023 at count 1023.2 to
-   1023.6 and edge 1 at count 1.2 to 2.1, both on the rising ramp, and the
+   1023.4 and edge 1 at count 1.1 to 2.2, both on the rising ramp, and the
    worst DNL falls to 0.37 LSB. Mid-code inputs then read about one code
    high. The end-to-end rule of the plan (first synchronised count of the
    code-51 input less 51, here 58 - 51) is kept as a check only.

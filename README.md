@@ -34,16 +34,16 @@ schematics with estimated wire loads.
 
 ## Results
 
-All figures below come from one `signoff run` of each configuration on
-2026-12-22, run side by side as .ci/run does, on commit 604b1b8. Later
-commits change documents, signoff/pending and the record script only, and
-the .ci/run of commit e98a74b on a fresh clone (3,436 s) gave the same row
-values. Corners
-are tt (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, high R and C) and
-fast_hot (ff, 1.98 V, 85 C, low R and C). Mismatch rows give the range of 10
-fixed-seed samples. signoff/ramp_core.toml gave SIGNOFF PASS, and
-signoff/adc_channel.toml SIGNOFF OPEN: every row below that is not met
-stands in signoff/pending.
+The figures below come from the `signoff run` of each configuration inside
+one .ci/run on a fresh clone of commit dba62e2 (2026-12-22, empty HOME).
+Later commits change the model's output reader, records, documents and
+plots only. Corners are tt (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C,
+high R and C) and fast_hot (ff, 1.98 V, 85 C, low R and C). Mismatch rows
+give the range of 10 fixed-seed samples. The source column says whether a
+figure comes from the extracted layout of ramp_core, a schematic or the
+model.
+Both configurations gave SIGNOFF PASS in that run: every row is met at
+every corner, and the planted faults are caught.
 
 | Row | Limit | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
@@ -52,52 +52,39 @@ stands in signoff/pending.
 | ramp_end_error_stretch (mV) | -4 to 4, stretch | -0.34 to 0.82 | -0.31 to 0.92 | 0.42 to 1.40 | extracted ramp_core with mismatch |
 | adaptation (mV) | at most 2 | below 0.001 | below 0.001 | 0.001 | extracted ramp_core |
 | loop_factor | 0.5 to 1.5 | 0.947 | 1.163 | 0.802 | extracted ramp_core |
-| dc_error_typical (LSB) | at most 3 | 2 | | | channel with its logic, extracted ramp_core |
-| dc_error (LSB) | at most 12 | 2 | 1 | 2 | channel with its logic, extracted ramp_core |
-| test_code_init | 0 to 12 | 0 | 0 | 0 | channel with its logic, extracted ramp_core |
-| test_code_last | 1011 to 1023 | 1022 | 1022 | 1021 | channel with its logic, extracted ramp_core |
-| power (uW) | at most 30 | 24.7 | | | channel, AVDD with IBIAS |
+| dc_error_typical (LSB) | at most 3 | 1 | | | channel with its logic: extracted core, schematic comparator and bias |
+| dc_error (LSB) | at most 12 | 1 | 1 | 1 | the same |
+| test_code_init | 0 to 12 | 0 | 0 | 0 | the same |
+| test_code_last | 1011 to 1023 | 1023 | 1023 | 1023 | the same |
+| power (uW) | at most 30 | 27.4 | | | the same, AVDD with IBIAS |
 | oa1_stability (deg) | at least 60 | 72.5 | 69.6 | 67.3 | OA1 schematic with the extracted core's loads |
 | oa2_stability (deg) | at least 60 | 69.4 | 70.9 | 68.1 | OA2 schematic |
-| comparator_stability (deg) | at least 60 | 93.0 | 93.4 | 93.8 | comparator schematic |
-| inl, dnl, noise, model_match | | not measured | | | the model is not built yet (pending) |
+| comparator_stability (deg) | at least 60 | 92.4 | 93.2 | 92.4 | comparator schematic |
+| inl (LSB) | at most 1.5 | -0.58 | -0.53 | -0.27 | model |
+| dnl (LSB) | at most 0.5 | -0.37 | -0.27 | -0.14 | model |
+| noise (LSB rms) | at most 0.5 | 0.39 | 0.37 | 0.42 | model, estimate from .noise and kT/C |
+| model_match (LSB) | at most 2 | 0 | | | model against the clock-free channel, extracted core |
 | logic_bench, logic_reset | 0 | 0, 0 | | | Icarus RTL bench |
-| flow_violations, flow_setup_slack, flow_hold_slack | | not measured | | | the flow script is not built yet (pending) |
+| flow_violations | 0 | 0 | | | stock OpenROAD flow, slow and fast corners |
+| flow_setup_slack (ns) | at least 0 | 8.49 | | | the same, 5 % derate |
+| flow_hold_slack (ns) | at least 0 | 0.195 | | | the same, 5 % derate |
 
-The drawn core has zero DRC errors in KLayout's deck and Magic's full rules,
-matches its schematic in LVS (199 devices, 24 ports), and carries 2245 fF of
-extracted wiring capacitance; its area is 101,900 um2. The same runs printed
-these figures without mismatch:
+The codes of the five DC inputs (ideal 51, 300, 512, 750, 972) were 52 301
+513 751 972 at tt, 51 301 513 751 973 at slow_cold and 52 301 513 750 972 at
+fast_hot: LAT = 6 places every code edge on the rising ramp, and mid-code
+inputs read about one code high (datasheet, section 4.1). The comparator
+lags the crossing by 2.8 to 4.4 clocks, and the model carries that lag code
+by code into INL and DNL. The noise terms, the ramp's own shape and the
+records outside CI are in doc/datasheet.rst. The drawn core has zero DRC
+errors in KLayout's deck and Magic's full rules, matches its schematic in
+LVS (199 devices, 24 ports), and measures 101,900 um2.
 
-| Figure | tt | slow_cold | fast_hot | Source |
-|---|---|---|---|---|
-| settled end error (mV) | -0.42 | -0.32 | 0.17 | extracted ramp_core |
-| settled gate voltage (V) | 0.4459 | 0.5326 | 0.3672 | extracted ramp_core |
-| span error Vend - Vstart - 1 V (mV) | -0.74 | -0.44 | -0.05 | extracted ramp_core |
-| preset gap (mV) | 110.9 | 197.6 | 32.2 | extracted ramp_core |
-| ramp start, count 0 from the line (LSB) | 0.89 | 0.92 | 0.88 | extracted ramp_core |
-| ramp DNL, worst step less 1 LSB | -0.97 | -1.08 | -1.10 | extracted ramp_core |
-| ramp INL, worst distance from the line (LSB) | 0.89 | 0.92 | 0.88 | extracted ramp_core |
-| RAMP undershoot at the reset (mV) | 0.21 | 0.18 | 13.4 | extracted ramp_core |
-| sink gate overshoot after the first P step (mV) | 14.2 | 15.1 | 6.5 | extracted ramp_core |
-| held-end spread over the DC conversions (mV) | 0.048 | 0.048 | 0.036 | channel, extracted ramp_core |
-| codes of the five DC inputs (ideal 51 300 512 750 972) | 50 299 511 749 970 | 50 299 511 749 971 | 50 299 510 748 970 | channel, extracted ramp_core |
-
-The ramp's start, DNL and INL are read from one settled ramp sampled at
-every count against a line fitted over counts 6 to 1023, so count 0 (the
-held start level) carries the step that OA1's input needs once the ramp
-runs, which LAT absorbs. From count 1 on, the ramp lies within 0.22 LSB of
-its line. The crossings (doc/crossings.rst) and five mismatch samples of
-whole conversions (doc/mismatch.rst) are recorded by make targets outside
-CI.
-
-The CPU time of one run, on this machine's 8 cores while other runs shared
-them: adc about 47 minutes, ramp on the extracted core 35 s, oa1_loop,
-oa2_loop and comparator_az about 3 s each, logic 7 s. The adc runs set the
-length of the whole `signoff run` of the channel (3,897 s of wall time, with
-the five mismatch samples of `make mismatch` running beside it), so
-.ci/run takes near an hour against the 30 minutes it aims at; the adc
-bench's time points were cut by a third (design notes 8.2).
+Four planted faults are caught: OA1's Miller capacitor returned past Rz by
+oa1_stability, the comparator's stage-1 load left out by the model's dnl,
+a Cg unit without its via3 by LVS, and q_share opening on p_ref's edge by
+the logic bench. signoff/pending holds two items: the ramp's distance from
+its line at count 1 (0.16 and 0.22 LSB at slow_cold and fast_hot against
+0.1) and the CI time.
 
 ## Tools
 
