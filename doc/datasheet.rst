@@ -275,8 +275,9 @@ by doc/model_plots.py. RAMP steps at count 1026 when p_track connects Cf.
 
 .. image:: ramp_ends.png
 
-The plots below come from doc/plots.py, which runs the ramp bench on the
-extracted core and the OA1 loop bench at tt in plain ngspice with the kit's
+The plots below come from doc/plots.py, run at the previous landing
+(commit 604b1b8); ramp_core and OA1 have changed in comments only since. It runs the
+ramp bench on the extracted core and the OA1 loop bench at tt in plain ngspice with the kit's
 tt library. That plain run reads the settled end about 0.3 mV above
 signoff's run of the same deck, whose model set-up differs.
 

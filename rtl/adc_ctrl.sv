@@ -7,7 +7,7 @@
 // LAT puts every code edge, 1 to 1023, on the rising ramp at every corner.
 // The comparator trips 2.8 to 4.4 clocks after the crossing, so LAT = 7 would
 // need edge 1023 after ramp_on falls at count 1024 and widen code 1022 by
-// about 0.7 LSB. With LAT = 6 the mid-code input of code 51, whose first
+// 0.5 to 0.7 LSB. With LAT = 6 the mid-code input of code 51, whose first
 // synchronised high count is k = 58 at tt, reads 52.
 module adc_ctrl #(
   parameter int LAT = 6

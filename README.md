@@ -36,8 +36,9 @@ schematics with estimated wire loads.
 
 The figures below come from the `signoff run` of each configuration inside
 one .ci/run on a fresh clone of commit dba62e2 (2026-12-22, empty HOME).
-Later commits change the model's output reader, records, documents and
-plots only. Corners are tt (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C,
+Later commits change the model's output reader, records, documents,
+plots, signoff/pending and comment lines of rtl/adc_ctrl.sv only; the
+final .ci/run of the last commit is named in its closing note. Corners are tt (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C,
 high R and C) and fast_hot (ff, 1.98 V, 85 C, low R and C). Mismatch rows
 give the range of 10 fixed-seed samples. The source column says whether a
 figure comes from the extracted layout of ramp_core, a schematic or the
