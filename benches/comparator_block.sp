@@ -76,8 +76,8 @@ Rvin   vin_s   vin       1k
 Rinit  init_s  vref_init 1k
 Rlast  last_s  vref_last 1k
 Rramp  ramp_s  ramp      2k
-* test-mode selects held open
-XCMP vin vref_init vref_last ramp comp sample sample_b hold hold_b off on off on
+* test-mode selects held open, stage 1's gate joined to X
+XCMP vin vref_init vref_last ramp comp x x sample sample_b hold hold_b off on off on
 +    az1 az1_b az2 az2_b en en_b pbias nbias vcmp supply 0 comparator
 Cload  comp    0 10f
 .ends slice
@@ -119,7 +119,7 @@ save v(avdd) v(comp_c1) v(comp_c2) v(comp_c512) v(comp_c1021) v(comp_c1022) v(co
 + v(comp_vdd) i(v.xc512.vsense)
 + v(xc1.xcmp.xstage2.coupled) v(xc2.xcmp.xstage2.coupled) v(xc512.xcmp.xstage2.coupled)
 + v(xc1021.xcmp.xstage2.coupled) v(xc1022.xcmp.xstage2.coupled)
-+ v(xgnd.xcmp.xstage2.coupled) v(xvdd.xcmp.xstage2.coupled) v(xgnd.xcmp.x) v(xvdd.xcmp.x)
++ v(xgnd.xcmp.xstage2.coupled) v(xvdd.xcmp.xstage2.coupled) v(xgnd.x) v(xvdd.x)
 tran 1n 112.5u 0 10n
 
 let half = v(avdd)[0]/2
@@ -150,8 +150,8 @@ meas tran g1021 max v(comp_c1021) from=56.3u to=58.74u
 meas tran g1022 max v(comp_c1022) from=56.3u to=58.74u
 meas tran ggnd  max v(comp_gnd)   from=56.3u to=58.74u
 meas tran gvdd  max v(comp_vdd)   from=56.3u to=58.74u
-meas tran x_max_v max v(xgnd.xcmp.x) from=56.25u to=112.5u
-meas tran x_min_v min v(xvdd.xcmp.x) from=56.25u to=112.5u
+meas tran x_max_v max v(xgnd.x) from=56.25u to=112.5u
+meas tran x_min_v min v(xvdd.x) from=56.25u to=112.5u
 
 meas tran idd_period avg i(v.xc512.vsense) from=56.25u to=112.45u
 meas tran idd_zero   avg i(v.xc512.vsense) from=57.2u  to=58.2u

@@ -33,8 +33,8 @@ XCORE VREF_INIT VREF_LAST VPRESET RAMP ramp_on_t ramp_on_c
 + q_share_t q_share_c q_hold_t q_hold_c preset_t preset_c pbias vcasc AVDD AVSS
 + ramp_core
 
-* comparator
-XCMP VIN VREF_INIT VREF_LAST RAMP COMP sample_t sample_c hold_ref_t hold_ref_c
+* comparator, stage 1's gate joined to the switch side of X
+XCMP VIN VREF_INIT VREF_LAST RAMP COMP x x sample_t sample_c hold_ref_t hold_ref_c
 + sel_init_t sel_init_c sel_last_t sel_last_c az1_t az1_c az2_t az2_c
 + comp_en_t comp_en_c pbias IBIAS vcmp AVDD AVSS comparator
 

@@ -2,7 +2,8 @@
 * comparator.spice  auto-zeroed ramp comparator with gated output
 * ----------------------------------------------------------------------------
 * Junction areas use a 0.29 um diffusion (one contact row): ad = as = 0.29*W,
-* pd = ps = 2*(W + 0.29). Wire loads are estimates until the block is drawn.
+* pd = ps = 2*(W + 0.29). The block is drawn by layout/comparator.py and
+* simulated from its extracted netlist, so it carries no wire loads.
 
 * ----------------------------------------------------------------------------
 * Input switch onto the C1 bottom plate
@@ -26,8 +27,6 @@ XMN_INIT   vref_init sel_init s AVSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=
 * twice the NMOS width for the same drive
 XMP_LAST   vref_last sel_last_b s AVDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* wire and C1 bottom-plate load estimate
-Cw_s  s  AVSS 30f
 
 .ends comparator_input
 
@@ -51,9 +50,6 @@ XC2_3      x ramp sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
 XC2_4      x ramp sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
 XC2_5      x ramp sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
 
-* wire and bottom-plate load estimates
-Cw_x     x     AVSS 20f
-Cw_ramp  ramp  AVSS 30f
 
 .ends comparator_caps
 
@@ -156,12 +152,6 @@ XCREF8     reference AVSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
 XCREF9     reference AVSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
 XCREF10    reference AVSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
 
-* wire and Y bottom-plate load estimates
-Cw_tail       tail       AVSS 5f
-Cw_tail_gate  tail_gate  AVSS 5f
-Cw_mirror     mirror     AVSS 5f
-Cw_out        out        AVSS 8f
-Cw_reference  reference  AVSS 20f
 
 .ends comparator_stage1
 
@@ -225,12 +215,6 @@ XMP_NB     comp stage3 stack AVDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.2
 XMN_NA     comp stage3 AVSS AVSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMN_NB     comp comp_en_b AVSS AVSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* wire load estimates
-Cw_coupled  coupled  AVSS 5f
-Cw_stage2   stage2   AVSS 5f
-Cw_middle   middle   AVSS 1f
-Cw_stage3   stage3   AVSS 3f
-Cw_comp     comp     AVSS 5f
 
 .ends comparator_stage2
 
@@ -238,14 +222,14 @@ Cw_comp     comp     AVSS 5f
 * Comparator
 * ----------------------------------------------------------------------------
 
-.subckt comparator VIN VREF_INIT VREF_LAST RAMP COMP sample sample_b hold_ref
-+ hold_ref_b sel_init sel_init_b sel_last sel_last_b az1 az1_b az2 az2_b
+.subckt comparator VIN VREF_INIT VREF_LAST RAMP COMP X X_GATE sample sample_b
++ hold_ref hold_ref_b sel_init sel_init_b sel_last sel_last_b az1 az1_b az2 az2_b
 + comp_en comp_en_b pbias nbias vcmp AVDD AVSS
 
 XINPUT  s VIN VREF_INIT VREF_LAST sample sample_b hold_ref sel_init sel_last_b
 +       AVDD AVSS comparator_input
-XCAPS   x s RAMP AVSS comparator_caps
-XSTAGE1 x x stage1 vcmp pbias az1 az1_b AVDD AVSS comparator_stage1
+XCAPS   X s RAMP AVSS comparator_caps
+XSTAGE1 X_GATE X stage1 vcmp pbias az1 az1_b AVDD AVSS comparator_stage1
 XSTAGE2 stage1 COMP az2 az2_b comp_en_b nbias AVDD AVSS comparator_stage2
 
 .ends comparator

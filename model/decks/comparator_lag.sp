@@ -80,8 +80,8 @@ Rvin   vin_s   vin       1k
 Rinit  init_s  vref_init 1k
 Rlast  last_s  vref_last 1k
 Rramp  ramp_s  ramp      2k
-* test-mode selects held open
-XCMP vin vref_init vref_last ramp comp sample sample_b hold hold_b off on off on
+* test-mode selects held open, stage 1's gate joined to X
+XCMP vin vref_init vref_last ramp comp x x sample sample_b hold hold_b off on off on
 +    az1 az1_b az2 az2_b en en_b pbias nbias vcmp avdd 0 comparator
 Cload  comp    0 10f
 .ends slice
