@@ -16,7 +16,10 @@ R8 and R9. A later reading of the plan found S1 and S2. The landed channel
 was then read as netlists and waveforms and run, which found F1 to F3, and
 the work on the drawn core found F4 to F9. The table gives each finding with
 its failing case, its severity, the fix and the test or run that covers it.
-The model and the flow, built last, found M1 to M5.
+The model and the flow, built last, found M1 to M5. The plan for the drawn
+comparator and for a bank of eight columns on one ramp was read by one more
+review, given the specification, the plan, the netlists and the datasheet,
+which found B1 to B5.
 "Not yet built" marks a cover that comes with a later part. Figures of R1 to
 S2 come from the ``signoff run`` of the first landing on the schematic,
 whose slow_cold and fast_hot runs were at 1.8 V (F4), except the OA1
@@ -291,3 +294,57 @@ Figures of F1 to F9 name their runs.
      - minor
      - none: the codes of both agree within the model_match row
      - model_match row at tt
+   * - B1
+     - seven or eight columns at 1.4 V or at AVDD with a victim at a low
+       code: when hold_ref closes at count 1117 the eight C2 pull about
+       3.8 pC out of RAMP, OA1's 5.5 uA pull-up needs about 14 clocks with
+       count 0 only 7 away, RAMP and sum fall near -0.27 V, and codes 0 to
+       about 7 read about 7
+     - serious
+     - S moved over about 10 clocks (slowed hold_ref edge or an earlier
+       window before count 0) and OA1's output stage sized to restore RAMP
+       inside it; the choice is made from a run of the bank
+     - the bank bench's bright row with a victim at codes 1 to 12, printing
+       RAMP's lowest level after count 1117 and its shift from az1 opening
+       to count 0 (not yet built: the bank comes next)
+   * - B2
+     - a separate buffer after OA1 drives the bank's RAMP: a five-transistor
+       follower with a gain near 140 starts 2.8 mV low plus its offset,
+       2.7 LSB at code 972 outside any loop
+     - serious
+     - no buffer outside the loop: OA1's output stage grown by legs that a
+       static mode input of ramp_core switches on in the bank only
+     - bank_oa1_stability, bank_ramp_end_error and bank_dc_error_typical
+       (not yet built: the bank comes next)
+   * - B3
+     - the channel's 23-conversion pattern on eight comparators (about
+       604 MOSFETs, 2.1 CPU-minutes a conversion) takes about 55
+       CPU-minutes a corner, which breaks the CI time
+     - serious
+     - one command bench that finds the settled gate voltage with a ramp
+       run, presets G there and puts the DC inputs, victim and aggressors on
+       different columns of about 7 conversions; its time measured before
+       the count is fixed
+     - the bank bench's measured CPU time and the CI time (not yet built:
+       the bank comes next)
+   * - B4
+     - a closed-loop response of the drawn comparator cannot show the
+       auto-zero margin: X reaches a port only through held or gated
+       stages, and near one pole overshoot gives no reading
+     - serious
+     - stage 1's input gate (X_GATE) and the switch side of X (X) are two
+       labelled ports of the drawn cell, joined by the level above, and the
+       loop is broken there with double injection
+     - comparator_stability_extracted (comparator_loop on the extracted
+       comparator, every corner) and comparator_stability (the same deck as
+       comparator_az in the channel)
+   * - B5
+     - a trip shift taken from the victim's own RAMP crossing cancels a kick
+       on RAMP, which moves that crossing by about as much as the trip for
+       anything slower than stage 1's 130 ns
+     - serious
+     - the figure is the difference of the victim's trip times between two
+       conversions with the same input, aggressors far below it in one and
+       1 to 3 LSB below it in the other
+     - bank_crosstalk of the bank bench (not yet built: the bank comes
+       next)

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# plot_layout.py  picture of the ramp_core layout
+# plot_layout.py  picture of a drawn layout
 # ----------------------------------------------------------------------------
 
 import os
@@ -12,6 +12,9 @@ GDS    = "build/gds/ramp_core.gds"
 PNG    = "doc/ramp_core_layout.png"
 WIDTH  = 1200
 HEIGHT = 640
+
+# a cell taller than wide, such as one comparator column, is drawn upright
+TALL   = 1600
 
 # layer, fill colour, dither pattern
 STYLE = [
@@ -48,8 +51,11 @@ def main():
         view.insert_layer(view.end_layers(), properties)
     view.max_hier()
     view.zoom_fit()
-    view.save_image_with_options(png, WIDTH, HEIGHT, 0, 0, 0, db.DBox(), False)
     box = layout.top_cell().dbbox()
+    width, height = WIDTH, HEIGHT
+    if box.height() > box.width():
+        width, height = round(TALL * box.width() / box.height()) + 40, TALL
+    view.save_image_with_options(png, width, height, 0, 0, 0, db.DBox(), False)
     print(f"generated {png} from {gds}: {box.width():.1f} x {box.height():.1f} um, "
           f"{os.path.getsize(png) // 1024} kB")
 
