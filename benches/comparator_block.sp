@@ -60,51 +60,107 @@ Vramp_s     ramp_s     0 PWL(0 {vend} {1*T} {vend} {3*T} {vstart} {51*T} {vstart
 +                            {1175*T} {vstart} {2199*T} {vend})
 
 * ----------------------------------------------------------------------------
-* One comparator with its own bias, sources and load
+* Comparators, each with its own bias, sources and load
 * ----------------------------------------------------------------------------
+* The comparators sit at the top level, so that signoff can name the inner
+* nets of the extracted cell in the probes below. Test-mode selects are held
+* open and stage 1's gate is joined to X.
 
-Vavdd       avdd       0 {vdd}
-Vinit_s     init_s     0 {vref_init}
-Vlast_s     last_s     0 {vref_last}
+Vavdd         avdd          0 {vdd}
+Vinit_s       init_s        0 {vref_init}
+Vlast_s       last_s        0 {vref_last}
 
-.subckt slice vin_s ramp_s init_s last_s comp sample sample_b hold hold_b
-+ az1 az1_b az2 az2_b en en_b on off avdd
-Iibias avdd    nbias 1u
-XBIAS  nbias pbias vcasc vcmp avdd 0 bias
-Vsense avdd    supply 0
-Rvin   vin_s   vin       1k
-Rinit  init_s  vref_init 1k
-Rlast  last_s  vref_last 1k
-Rramp  ramp_s  ramp      2k
-* test-mode selects held open, stage 1's gate joined to X
-XCMP vin vref_init vref_last ramp comp x x sample sample_b hold hold_b off on off on
-+    az1 az1_b az2 az2_b en en_b pbias nbias vcmp supply 0 comparator
-Cload  comp    0 10f
-.ends slice
+* code 1 from VREF_INIT
+Vin_c1        in_c1_s       0 {vref_init+1*lsb}
+Iibias_c1     avdd          nbias_c1 1u
+XBIAS_c1      nbias_c1 pbias_c1 vcasc_c1 vcmp_c1 avdd 0 bias
+Rvin_c1       in_c1_s       vin_c1 1k
+Rinit_c1      init_s        vref_init_c1 1k
+Rlast_c1      last_s        vref_last_c1 1k
+Rramp_c1      ramp_s        ramp_c1 2k
+XCMP_c1       vin_c1 vref_init_c1 vref_last_c1 ramp_c1 comp_c1 x_c1 x_c1
++             sample sample_b hold hold_b off on off on az1 az1_b az2 az2_b en en_b
++             pbias_c1 nbias_c1 vcmp_c1 avdd 0 comparator
+Cload_c1      comp_c1       0 10f
 
-* inputs: codes 1, 2, 512, 1021 and 1022 from VREF_INIT, and both rails
-Vin_c1      in_c1_s    0 {vref_init+1*lsb}
-Vin_c2      in_c2_s    0 {vref_init+2*lsb}
-Vin_c512    in_c512_s  0 {vref_init+512*lsb}
-Vin_c1021   in_c1021_s 0 {vref_init+1021*lsb}
-Vin_c1022   in_c1022_s 0 {vref_init+1022*lsb}
-Vin_gnd     in_gnd_s   0 0
-Vin_vdd     in_vdd_s   0 {vdd}
+* code 2
+Vin_c2        in_c2_s       0 {vref_init+2*lsb}
+Iibias_c2     avdd          nbias_c2 1u
+XBIAS_c2      nbias_c2 pbias_c2 vcasc_c2 vcmp_c2 avdd 0 bias
+Rvin_c2       in_c2_s       vin_c2 1k
+Rinit_c2      init_s        vref_init_c2 1k
+Rlast_c2      last_s        vref_last_c2 1k
+Rramp_c2      ramp_s        ramp_c2 2k
+XCMP_c2       vin_c2 vref_init_c2 vref_last_c2 ramp_c2 comp_c2 x_c2 x_c2
++             sample sample_b hold hold_b off on off on az1 az1_b az2 az2_b en en_b
++             pbias_c2 nbias_c2 vcmp_c2 avdd 0 comparator
+Cload_c2      comp_c2       0 10f
 
-XC1     in_c1_s    ramp_s init_s last_s comp_c1    sample sample_b hold hold_b
-+       az1 az1_b az2 az2_b en en_b on off avdd slice
-XC2     in_c2_s    ramp_s init_s last_s comp_c2    sample sample_b hold hold_b
-+       az1 az1_b az2 az2_b en en_b on off avdd slice
-XC512   in_c512_s  ramp_s init_s last_s comp_c512  sample sample_b hold hold_b
-+       az1 az1_b az2 az2_b en en_b on off avdd slice
-XC1021  in_c1021_s ramp_s init_s last_s comp_c1021 sample sample_b hold hold_b
-+       az1 az1_b az2 az2_b en en_b on off avdd slice
-XC1022  in_c1022_s ramp_s init_s last_s comp_c1022 sample sample_b hold hold_b
-+       az1 az1_b az2 az2_b en en_b on off avdd slice
-XGND    in_gnd_s   ramp_s init_s last_s comp_gnd   sample sample_b hold hold_b
-+       az1 az1_b az2 az2_b en en_b on off avdd slice
-XVDD    in_vdd_s   ramp_s init_s last_s comp_vdd   sample sample_b hold hold_b
-+       az1 az1_b az2 az2_b en en_b on off avdd slice
+* code 512
+Vin_c512      in_c512_s     0 {vref_init+512*lsb}
+Vsense_c512   avdd          supply_c512 0
+Iibias_c512   avdd          nbias_c512 1u
+XBIAS_c512    nbias_c512 pbias_c512 vcasc_c512 vcmp_c512 avdd 0 bias
+Rvin_c512     in_c512_s     vin_c512 1k
+Rinit_c512    init_s        vref_init_c512 1k
+Rlast_c512    last_s        vref_last_c512 1k
+Rramp_c512    ramp_s        ramp_c512 2k
+XCMP_c512     vin_c512 vref_init_c512 vref_last_c512 ramp_c512 comp_c512 x_c512 x_c512
++             sample sample_b hold hold_b off on off on az1 az1_b az2 az2_b en en_b
++             pbias_c512 nbias_c512 vcmp_c512 supply_c512 0 comparator
+Cload_c512    comp_c512     0 10f
+
+* code 1021
+Vin_c1021     in_c1021_s    0 {vref_init+1021*lsb}
+Iibias_c1021  avdd          nbias_c1021 1u
+XBIAS_c1021   nbias_c1021 pbias_c1021 vcasc_c1021 vcmp_c1021 avdd 0 bias
+Rvin_c1021    in_c1021_s    vin_c1021 1k
+Rinit_c1021   init_s        vref_init_c1021 1k
+Rlast_c1021   last_s        vref_last_c1021 1k
+Rramp_c1021   ramp_s        ramp_c1021 2k
+XCMP_c1021    vin_c1021 vref_init_c1021 vref_last_c1021 ramp_c1021 comp_c1021 x_c1021 x_c1021
++             sample sample_b hold hold_b off on off on az1 az1_b az2 az2_b en en_b
++             pbias_c1021 nbias_c1021 vcmp_c1021 avdd 0 comparator
+Cload_c1021   comp_c1021    0 10f
+
+* code 1022
+Vin_c1022     in_c1022_s    0 {vref_init+1022*lsb}
+Iibias_c1022  avdd          nbias_c1022 1u
+XBIAS_c1022   nbias_c1022 pbias_c1022 vcasc_c1022 vcmp_c1022 avdd 0 bias
+Rvin_c1022    in_c1022_s    vin_c1022 1k
+Rinit_c1022   init_s        vref_init_c1022 1k
+Rlast_c1022   last_s        vref_last_c1022 1k
+Rramp_c1022   ramp_s        ramp_c1022 2k
+XCMP_c1022    vin_c1022 vref_init_c1022 vref_last_c1022 ramp_c1022 comp_c1022 x_c1022 x_c1022
++             sample sample_b hold hold_b off on off on az1 az1_b az2 az2_b en en_b
++             pbias_c1022 nbias_c1022 vcmp_c1022 avdd 0 comparator
+Cload_c1022   comp_c1022    0 10f
+
+* input at AVSS
+Vin_gnd       in_gnd_s      0 0
+Iibias_gnd    avdd          nbias_gnd 1u
+XBIAS_gnd     nbias_gnd pbias_gnd vcasc_gnd vcmp_gnd avdd 0 bias
+Rvin_gnd      in_gnd_s      vin_gnd 1k
+Rinit_gnd     init_s        vref_init_gnd 1k
+Rlast_gnd     last_s        vref_last_gnd 1k
+Rramp_gnd     ramp_s        ramp_gnd 2k
+XCMP_gnd      vin_gnd vref_init_gnd vref_last_gnd ramp_gnd comp_gnd x_gnd x_gnd
++             sample sample_b hold hold_b off on off on az1 az1_b az2 az2_b en en_b
++             pbias_gnd nbias_gnd vcmp_gnd avdd 0 comparator
+Cload_gnd     comp_gnd      0 10f
+
+* input at AVDD
+Vin_vdd       in_vdd_s      0 {vdd}
+Iibias_vdd    avdd          nbias_vdd 1u
+XBIAS_vdd     nbias_vdd pbias_vdd vcasc_vdd vcmp_vdd avdd 0 bias
+Rvin_vdd      in_vdd_s      vin_vdd 1k
+Rinit_vdd     init_s        vref_init_vdd 1k
+Rlast_vdd     last_s        vref_last_vdd 1k
+Rramp_vdd     ramp_s        ramp_vdd 2k
+XCMP_vdd      vin_vdd vref_init_vdd vref_last_vdd ramp_vdd comp_vdd x_vdd x_vdd
++             sample sample_b hold hold_b off on off on az1 az1_b az2 az2_b en en_b
++             pbias_vdd nbias_vdd vcmp_vdd avdd 0 comparator
+Cload_vdd     comp_vdd      0 10f
 
 * ----------------------------------------------------------------------------
 * Samples: trip times, node ranges, supply current; benches/measure.py turns
@@ -116,10 +172,10 @@ XVDD    in_vdd_s   ramp_s init_s last_s comp_vdd   sample sample_b hold hold_b
 .control
 set num_threads=1
 save v(avdd) v(comp_c1) v(comp_c2) v(comp_c512) v(comp_c1021) v(comp_c1022) v(comp_gnd)
-+ v(comp_vdd) i(v.xc512.vsense)
-+ v(xc1.xcmp.xstage2.coupled) v(xc2.xcmp.xstage2.coupled) v(xc512.xcmp.xstage2.coupled)
-+ v(xc1021.xcmp.xstage2.coupled) v(xc1022.xcmp.xstage2.coupled)
-+ v(xgnd.xcmp.xstage2.coupled) v(xvdd.xcmp.xstage2.coupled) v(xgnd.x) v(xvdd.x)
++ v(comp_vdd) i(vsense_c512)
++ v(xcmp_c1.xstage2.coupled) v(xcmp_c2.xstage2.coupled) v(xcmp_c512.xstage2.coupled)
++ v(xcmp_c1021.xstage2.coupled) v(xcmp_c1022.xstage2.coupled)
++ v(xcmp_gnd.xstage2.coupled) v(xcmp_vdd.xstage2.coupled) v(x_gnd) v(x_vdd)
 tran 1n 112.5u 0 10n
 
 let half = v(avdd)[0]/2
@@ -129,20 +185,20 @@ meas tran trip_c512  when v(comp_c512)=$&half  rise=1 from=58.75u
 meas tran trip_c1021 when v(comp_c1021)=$&half rise=1 from=58.75u
 meas tran trip_c1022 when v(comp_c1022)=$&half rise=1 from=58.75u
 
-meas tran c1_min    min v(xc1.xcmp.xstage2.coupled)    from=56.25u to=112.5u
-meas tran c2_min    min v(xc2.xcmp.xstage2.coupled)    from=56.25u to=112.5u
-meas tran c512_min  min v(xc512.xcmp.xstage2.coupled)  from=56.25u to=112.5u
-meas tran c1021_min min v(xc1021.xcmp.xstage2.coupled) from=56.25u to=112.5u
-meas tran c1022_min min v(xc1022.xcmp.xstage2.coupled) from=56.25u to=112.5u
-meas tran gnd_min   min v(xgnd.xcmp.xstage2.coupled)   from=56.25u to=112.5u
-meas tran vdd_min   min v(xvdd.xcmp.xstage2.coupled)   from=56.25u to=112.5u
-meas tran c1_max    max v(xc1.xcmp.xstage2.coupled)    from=56.25u to=112.5u
-meas tran c2_max    max v(xc2.xcmp.xstage2.coupled)    from=56.25u to=112.5u
-meas tran c512_max  max v(xc512.xcmp.xstage2.coupled)  from=56.25u to=112.5u
-meas tran c1021_max max v(xc1021.xcmp.xstage2.coupled) from=56.25u to=112.5u
-meas tran c1022_max max v(xc1022.xcmp.xstage2.coupled) from=56.25u to=112.5u
-meas tran gnd_max   max v(xgnd.xcmp.xstage2.coupled)   from=56.25u to=112.5u
-meas tran vdd_max   max v(xvdd.xcmp.xstage2.coupled)   from=56.25u to=112.5u
+meas tran c1_min    min v(xcmp_c1.xstage2.coupled)    from=56.25u to=112.5u
+meas tran c2_min    min v(xcmp_c2.xstage2.coupled)    from=56.25u to=112.5u
+meas tran c512_min  min v(xcmp_c512.xstage2.coupled)  from=56.25u to=112.5u
+meas tran c1021_min min v(xcmp_c1021.xstage2.coupled) from=56.25u to=112.5u
+meas tran c1022_min min v(xcmp_c1022.xstage2.coupled) from=56.25u to=112.5u
+meas tran gnd_min   min v(xcmp_gnd.xstage2.coupled)   from=56.25u to=112.5u
+meas tran vdd_min   min v(xcmp_vdd.xstage2.coupled)   from=56.25u to=112.5u
+meas tran c1_max    max v(xcmp_c1.xstage2.coupled)    from=56.25u to=112.5u
+meas tran c2_max    max v(xcmp_c2.xstage2.coupled)    from=56.25u to=112.5u
+meas tran c512_max  max v(xcmp_c512.xstage2.coupled)  from=56.25u to=112.5u
+meas tran c1021_max max v(xcmp_c1021.xstage2.coupled) from=56.25u to=112.5u
+meas tran c1022_max max v(xcmp_c1022.xstage2.coupled) from=56.25u to=112.5u
+meas tran gnd_max   max v(xcmp_gnd.xstage2.coupled)   from=56.25u to=112.5u
+meas tran vdd_max   max v(xcmp_vdd.xstage2.coupled)   from=56.25u to=112.5u
 meas tran g1    max v(comp_c1)    from=56.3u to=58.74u
 meas tran g2    max v(comp_c2)    from=56.3u to=58.74u
 meas tran g512  max v(comp_c512)  from=56.3u to=58.74u
@@ -150,11 +206,11 @@ meas tran g1021 max v(comp_c1021) from=56.3u to=58.74u
 meas tran g1022 max v(comp_c1022) from=56.3u to=58.74u
 meas tran ggnd  max v(comp_gnd)   from=56.3u to=58.74u
 meas tran gvdd  max v(comp_vdd)   from=56.3u to=58.74u
-meas tran x_max_v max v(xgnd.x) from=56.25u to=112.5u
-meas tran x_min_v min v(xvdd.x) from=56.25u to=112.5u
+meas tran x_max_v max v(x_gnd) from=56.25u to=112.5u
+meas tran x_min_v min v(x_vdd) from=56.25u to=112.5u
 
-meas tran idd_period avg i(v.xc512.vsense) from=56.25u to=112.45u
-meas tran idd_zero   avg i(v.xc512.vsense) from=57.2u  to=58.2u
+meas tran idd_period avg i(vsense_c512) from=56.25u to=112.45u
+meas tran idd_zero   avg i(vsense_c512) from=57.2u  to=58.2u
 let start_s = 58.75u
 let clock_s = 50n
 print start_s clock_s

@@ -21,51 +21,37 @@ RAMP_COUNTS = 1024
 # Capacitors from the netlist
 # ----------------------------------------------------------------------------
 
-# net pairs of each array, as the extracted ramp_core and the comparator name them
+# net pairs of each array in the flat cell, where the extracted netlist and
+# the schematic expanded by spice.flat_cell name them alike
 ARRAYS = {
     "cr": ("ramp_core", {"sum", "ramp"}),
     "cf": ("ramp_core", {"q", "p"}),
     "cg": ("ramp_core", {"g", "avss"}),
-    "c1": ("comparator_caps", {"x", "s"}),
-    "c2": ("comparator_caps", {"x", "ramp"}),
-    "cref": ("comparator_stage1", {"reference", "avss"}),
+    "c1": ("comparator", {"x", "s"}),
+    "c2": ("comparator", {"x", "ramp"}),
+    "cref": ("comparator", {"xstage1_reference", "avss"}),
 }
-UNIT = re.compile(r"^x\S*\s+(\S+)\s+(\S+)\s+sky130_fd_pr__cap_mim_m3_1\s+(.*)$", re.I)
+MIM = "sky130_fd_pr__cap_mim_m3_1"
 WIRE = re.compile(r"^c\S*\s+(\S+)\s+(\S+)\s+([-+0-9.eE]+)\s*$", re.I)
-
-
-def subcircuits(netlist: Path) -> dict[str, list[str]]:
-    bodies: dict[str, list[str]] = {}
-    name = None
-    for line in netlist.read_text().splitlines():
-        words = line.split()
-        if not words:
-            continue
-        if words[0].lower() == ".subckt":
-            name = words[1].lower()
-            bodies[name] = []
-        elif words[0].lower() == ".ends":
-            name = None
-        elif name:
-            bodies[name].append(line.strip())
-    return bodies
 
 
 def capacitor_units(netlist: Path) -> dict[str, int]:
     """Count the 10 x 10 um MIM units of each array."""
-    bodies = subcircuits(netlist)
+    text = netlist.read_text()
+    flat = {cell: spice.flat_cell(text, cell) for cell in {cell for cell, _ in ARRAYS.values()}}
     units = {}
     for array, (cell, nets) in ARRAYS.items():
-        if cell not in bodies:
-            raise spice.SimulationError(f"{netlist}: no subcircuit {cell}")
         count = 0
-        for line in bodies[cell]:
-            match = UNIT.match(line)
-            if not match or {match.group(1).lower(), match.group(2).lower()} != nets:
+        for item in flat[cell]:
+            if not item.name.startswith("x") or not item.rest or item.rest[0].lower() != MIM:
                 continue
-            size = dict(re.findall(r"(\w+)=([0-9.]+)", match.group(3).lower()))
+            if set(item.nodes) != nets:
+                continue
+            size = dict(re.findall(r"(\w+)=([-+0-9.eE]+)", " ".join(item.rest[1:]).lower()))
             if float(size.get("w", 0)) != 10 or float(size.get("l", 0)) != 10:
-                raise spice.SimulationError(f"{cell}: {array} unit is not 10 x 10 um: {line}")
+                raise spice.SimulationError(f"{cell}: {array} unit {item.name} is not 10 x 10 um")
+            if float(size.get("m", 1)) != 1 or float(size.get("mf", 1)) != 1:
+                raise spice.SimulationError(f"{cell}: {array} unit {item.name} has a multiplier")
             count += 1
         if count == 0:
             raise spice.SimulationError(f"{cell}: no {array} units between {sorted(nets)}")
@@ -75,8 +61,9 @@ def capacitor_units(netlist: Path) -> dict[str, int]:
 
 def wiring(netlist: Path, cell: str, net: str, other: str | None = None) -> float:
     """Extracted wiring capacitance of a cell's net, to one other net or to all."""
+    cells = spice.subcircuits(netlist.read_text())
     total = 0.0
-    for line in subcircuits(netlist).get(cell, []):
+    for line in cells.get(cell, ([], []))[1]:
         match = WIRE.match(line)
         if not match:
             continue

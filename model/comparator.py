@@ -58,8 +58,9 @@ FAILED_RUN = re.compile(r"simulation\(s\) aborted|timestep too small|"
 NOISY_DEVICES = re.compile(r"sky130_fd_pr__res_\w*|sky130_fd_pr__nfet_g5v0d10v5\w*", re.IGNORECASE)
 
 
-class SimulationError(Exception):
-    """A simulation failed, or its output is missing, garbled or out of range."""
+# a failed simulation, or a missing, garbled or out-of-range output or
+# netlist, as the netlist helpers of model/spice.py raise it too
+SimulationError = spice.SimulationError
 
 
 # ----------------------------------------------------------------------------
@@ -269,12 +270,21 @@ def slice_lines(codes, vref_init, vref_last):
     return "\n".join(lines)
 
 
-def slice_vectors(code):
-    return [f"v(comp_c{code})", f"v(xc{code}.xcmp.xstage2.stage3)"]
+def slice_vectors(code, decision="xstage2.stage3"):
+    return [f"v(comp_c{code})", f"v(xc{code}.xcmp.{decision})"]
 
 
-def lag_deck(header, netlist, codes, points, vref_init, vref_last, clock):
-    vectors = [vector for code in codes for vector in slice_vectors(code)]
+def decision_net(netlist):
+    """Stage 3's output as a deck reaches it in this netlist's comparator."""
+    try:
+        text = Path(netlist).read_text()
+    except OSError as error:
+        raise SimulationError(f"{netlist}: {error.strerror}") from None
+    return spice.inner_net(text, "comparator", "xstage2.stage3")
+
+
+def lag_deck(header, netlist, codes, points, vref_init, vref_last, clock, decision="xstage2.stage3"):
+    vectors = [vector for code in codes for vector in slice_vectors(code, decision)]
     return fill((decks / "comparator_lag.sp").read_text(), {
         "HEADER":    Path(header).resolve(),
         "NETLIST":   Path(netlist).resolve(),
@@ -295,9 +305,11 @@ def split(codes, jobs):
     return [codes[i::count] for i in range(count)]
 
 
-def lag_delays(folder, codes, ramp_t, ramp_v, vref_init, vref_last, vdd, clock):
+def lag_delays(folder, codes, ramp_t, ramp_v, vref_init, vref_last, vdd, clock,
+               decision="xstage2.stage3"):
     """Delays of the codes of one finished run."""
-    names = ["time", "v(ramp_s)", "v(avdd)", *[vector for code in codes for vector in slice_vectors(code)]]
+    names = ["time", "v(ramp_s)", "v(avdd)",
+             *[vector for code in codes for vector in slice_vectors(code, decision)]]
     columns = read_columns(folder / "lag.txt", names)
     time_s = columns["time"] - measured_offset * clock
     if abs(columns["v(avdd)"][0] - vdd) > supply_tolerance_v:
@@ -309,9 +321,9 @@ def lag_delays(folder, codes, ramp_t, ramp_v, vref_init, vref_last, vdd, clock):
         level, t_x = crossing_target(ramp_t, ramp_v, clock, vin, vref_init)
         if abs(value_at(time_s, columns["v(ramp_s)"], t_x) - level) > ramp_check_tolerance_v:
             raise SimulationError(f"{folder}: the simulated ramp misses the crossing of code {code}")
-        comp, decision = (columns[vector] for vector in slice_vectors(code))
+        comp, stage3 = (columns[vector] for vector in slice_vectors(code, decision))
         try:
-            delays[code] = trip_delay(time_s, comp, decision, ramp_t, ramp_v, vin, vref_init, vdd, clock)
+            delays[code] = trip_delay(time_s, comp, stage3, ramp_t, ramp_v, vin, vref_init, vdd, clock)
         except SimulationError as error:
             raise SimulationError(f"{folder}: code {code}: {error}") from None
     return delays
@@ -338,12 +350,15 @@ def comparator_lag(workdir: Path, header: Path, netlist: Path, vdd: float,
     points = ramp_points(ramp_t, ramp_v, clock)
     groups = split(codes, jobs)
     workdir = Path(workdir)
+    decision = decision_net(netlist)
 
     def run(index):
         folder = workdir / f"lag_{index + 1}"
         (folder / "lag.txt").unlink(missing_ok=True)
-        run_deck(folder, lag_deck(header, netlist, groups[index], points, vref_init, vref_last, clock))
-        return lag_delays(folder, groups[index], ramp_t, ramp_v, vref_init, vref_last, vdd, clock)
+        run_deck(folder, lag_deck(header, netlist, groups[index], points, vref_init, vref_last, clock,
+                                  decision))
+        return lag_delays(folder, groups[index], ramp_t, ramp_v, vref_init, vref_last, vdd, clock,
+                          decision)
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         results = list(pool.map(run, range(len(groups))))
@@ -357,15 +372,7 @@ def comparator_lag(workdir: Path, header: Path, netlist: Path, vdd: float,
 # Stage 1 noise and capacitances
 # ----------------------------------------------------------------------------
 
-NOISE_CELLS = ["comparator_stage1", "bias"]
-
-
-def subcircuit_body(netlist_text, name):
-    match = re.search(rf"^\s*\.subckt\s+{name}\b(.*?)^\s*\.ends\b", netlist_text,
-                      re.IGNORECASE | re.MULTILINE | re.DOTALL)
-    if not match:
-        raise SimulationError(f"the netlist has no subcircuit {name}")
-    return match[1]
+NOISE_CELLS = ["comparator", "bias"]
 
 
 def check_noise_devices(netlist_text, cells=NOISE_CELLS):
@@ -375,11 +382,19 @@ def check_noise_devices(netlist_text, cells=NOISE_CELLS):
     nfet_g5v0d10v5 gets negative thermal noise, so either would read low.
     """
     for cell in cells:
-        body = "\n".join(line for line in subcircuit_body(netlist_text, cell).splitlines()
-                         if not line.lstrip().startswith("*"))
-        device = NOISY_DEVICES.search(body)
-        if device:
-            raise SimulationError(f"{cell} holds {device[0]}, whose noise ngspice does not model right")
+        for item in spice.flat_cell(netlist_text, cell):
+            device = NOISY_DEVICES.search(" ".join(item.rest))
+            if device:
+                raise SimulationError(f"{cell} holds {device[0]}, whose noise ngspice does not model right")
+
+
+def noise_nets(netlist_text):
+    """Inner nets of the comparator that the noise deck drives or reads."""
+    return {
+        "REFERENCE": spice.inner_net(netlist_text, "comparator", "xstage1.reference"),
+        "COUPLED":   spice.inner_net(netlist_text, "comparator", "xstage2.coupled"),
+        "OUTPUT":    spice.inner_net(netlist_text, "comparator", "stage1"),
+    }
 
 
 def capacitance(frequency, real, imaginary):
@@ -392,13 +407,19 @@ def capacitance(frequency, real, imaginary):
 
 def noise_figures(log_text, table, vdd):
     """The model's noise dictionary from the printed values and the noise table."""
-    s = printed_values(log_text, ["x_az_v", "reference_az_v", "out_noise_v", "x_capacitance_v",
+    s = printed_values(log_text, ["x_az_v", "reference_az_v", "coupled_az_v", "out_noise_v",
+                                  "coupled_noise_v", "x_capacitance_v",
                                   "ac_hz", "x_re", "x_im", "c1_re", "c1_im", "c2_re", "c2_im"])
-    if not 0 < s["x_az_v"] < vdd:
-        raise SimulationError(f"X auto-zeroes at {s['x_az_v']:.4g} V, outside the supply")
+    for name, node in (("x_az_v", "X"), ("reference_az_v", "the held reference"),
+                       ("coupled_az_v", "stage 2's coupled node")):
+        if not 0 < s[name] < vdd:
+            raise SimulationError(f"{node} auto-zeroes at {s[name]:.4g} V, outside the supply")
     if abs(s["out_noise_v"] - s["x_az_v"]) > az_level_tolerance_v:
         raise SimulationError(f"stage 1 sits at {s['out_noise_v']:.4g} V in the noise run, "
                               f"not at its auto-zero level {s['x_az_v']:.4g} V")
+    if abs(s["coupled_noise_v"] - s["coupled_az_v"]) > az_level_tolerance_v:
+        raise SimulationError(f"stage 2's coupled node sits at {s['coupled_noise_v']:.4g} V in the "
+                              f"noise run, not at its auto-zero level {s['coupled_az_v']:.4g} V")
     if abs(s["x_capacitance_v"] - s["x_az_v"]) > az_level_tolerance_v:
         raise SimulationError("X of the capacitance copy is not at its auto-zero level")
     frequency = table["frequency"]
@@ -427,14 +448,20 @@ def comparator_noise(workdir: Path, header: Path, netlist: Path, vdd: float,
                      ramp_start: float = 0.4035) -> dict:
     """Stage 1 noise density at X with az1 open, and Cx, C1 and C2.
 
-    Stage 1 is biased at its auto-zero point: a copy with az1 closed gives
-    the levels of X and of the held reference, and a second copy with az1
-    open has both nodes driven from sources at those levels.
+    Every copy is the whole comparator cell. A copy in auto-zero gives the
+    levels of X, the held reference and stage 2's coupled node; the copy
+    with az1 open has X, X_GATE and the reference driven from sources at
+    those levels and stage 2 on its output as the load.
     """
-    check_noise_devices(Path(netlist).read_text())
+    try:
+        text = Path(netlist).read_text()
+    except OSError as error:
+        raise SimulationError(f"{netlist}: {error.strerror}") from None
+    check_noise_devices(text)
     folder = Path(workdir) / "noise"
     (folder / "noise.txt").unlink(missing_ok=True)
     log = run_deck(folder, fill((decks / "comparator_noise.sp").read_text(), {
+        **noise_nets(text),
         "HEADER":       Path(header).resolve(),
         "NETLIST":      Path(netlist).resolve(),
         "VREF_INIT":    f"{vref_init:.9f}",

@@ -15,6 +15,8 @@ import comparator  # noqa: E402
 from comparator import SimulationError  # noqa: E402
 
 cases = Path(__file__).resolve().parent / "cases"
+schematic = Path(__file__).resolve().parents[1] / "cells" / "comparator.spice"
+flat_cells = cases / "comparator_flat.spice"
 clock = 50e-9
 vdd = 1.8
 edge = 1e-9
@@ -234,7 +236,7 @@ def fake_ngspice(folder, log, data=None):
 def test_lag_with_missing_output_fails(tmp_path, monkeypatch, straight):
     monkeypatch.setattr(comparator, "ngspice", fake_ngspice(tmp_path, "No. of Data Rows : 1"))
     with pytest.raises(SimulationError, match="lag.txt"):
-        comparator.comparator_lag(tmp_path / "work", tmp_path / "header.spice", tmp_path / "cells.spice",
+        comparator.comparator_lag(tmp_path / "work", tmp_path / "header.spice", flat_cells,
                                   vdd, *straight, [1, 2], jobs=1)
 
 
@@ -242,6 +244,12 @@ def test_lag_with_garbled_output_fails(tmp_path, monkeypatch, straight):
     data = ("lag.txt", " time v(ramp_s)\n 0.0 0.4\n 1e-9 garbled\n")
     monkeypatch.setattr(comparator, "ngspice", fake_ngspice(tmp_path, "No. of Data Rows : 1", data))
     with pytest.raises(SimulationError):
+        comparator.comparator_lag(tmp_path / "work", tmp_path / "header.spice", flat_cells,
+                                  vdd, *straight, [1], jobs=1)
+
+
+def test_lag_without_netlist_fails(tmp_path, straight):
+    with pytest.raises(SimulationError, match="cells.spice"):
         comparator.comparator_lag(tmp_path / "work", tmp_path / "header.spice", tmp_path / "cells.spice",
                                   vdd, *straight, [1], jobs=1)
 
@@ -285,6 +293,13 @@ def test_noise_away_from_auto_zero_fails():
         comparator.noise_figures(log, noise_table(), vdd)
 
 
+def test_noise_with_coupled_node_off_its_level_fails():
+    log = (cases / "comparator_noise.log").read_text().replace("coupled_noise_v = 8.842291e-01",
+                                                                "coupled_noise_v = 8.742291e-01")
+    with pytest.raises(SimulationError, match="coupled"):
+        comparator.noise_figures(log, noise_table(), vdd)
+
+
 def test_noise_with_negative_density_fails():
     table = noise_table()
     table["inoise_spectrum"][1] = -1e-6
@@ -314,6 +329,22 @@ def test_noisy_devices_are_refused():
         comparator.check_noise_devices(switch)
     with pytest.raises(SimulationError, match="no subcircuit"):
         comparator.check_noise_devices(clean, ["comparator_stage2"])
+    inner = clean.replace(".ends comparator_stage1",
+                          "XR2 out vcmp AVSS sky130_fd_pr__res_xhigh_po_0p35 L=5\n.ends comparator_stage1")
+    with pytest.raises(SimulationError, match="res_xhigh_po"):
+        comparator.check_noise_devices(inner)
+
+
+@pytest.mark.parametrize("netlist, joiner", [(schematic, "."), (flat_cells, "_")])
+def test_inner_nets_of_both_netlists(netlist, joiner):
+    text = netlist.read_text()
+    assert comparator.noise_nets(text) == {"REFERENCE": f"xstage1{joiner}reference",
+                                           "COUPLED":   f"xstage2{joiner}coupled",
+                                           "OUTPUT":    "stage1"}
+    assert comparator.decision_net(netlist) == f"xstage2{joiner}stage3"
+    with pytest.raises(SimulationError, match="no net"):
+        comparator.noise_nets(text.replace("xstage2_coupled", "xstage2_lost")
+                              .replace(" coupled ", " lost ").replace("\ncoupled ", "\nlost "))
 
 
 # ----------------------------------------------------------------------------
@@ -334,6 +365,20 @@ def test_lag_deck_is_filled(straight):
     assert "@" not in text
     assert "Vin_c1022 in_c1022_s 0 1.398535156" in text
     assert ".include /h.spice" in text
+    assert "v(xc1022.xcmp.xstage2.stage3)" in text
+    flat = comparator.lag_deck("/h.spice", "/c.spice", [1], points, 0.4, 1.4, clock, "xstage2_stage3")
+    assert "v(xc1.xcmp.xstage2_stage3)" in flat and "xstage2.stage3" not in flat
+
+
+def test_noise_deck_is_filled():
+    template = (comparator.decks / "comparator_noise.sp").read_text()
+    text = comparator.fill(template, {
+        **comparator.noise_nets(flat_cells.read_text()), "HEADER": "/h.spice", "NETLIST": "/c.spice",
+        "VREF_INIT": 0.4, "VREF_LAST": 1.4, "RAMP_START": 0.4035, "DATA": "noise.txt",
+        "AC_FREQUENCY": 1e5})
+    assert "Vhold_n  xcmp_n.xstage1_reference 0" in text
+    assert "noise v(xcmp_n.stage1) vx_n" in text
+    assert "xstage2.coupled" not in text and "comparator_stage1" not in text
 
 
 def test_fill_refuses_leftover_and_unknown_markers():

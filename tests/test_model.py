@@ -197,13 +197,68 @@ def test_table_rejects_garbled_file(tmp_path):
         spice.table(bad)
 
 
-def test_capacitor_units_from_netlist():
-    units = ch.capacitor_units(CASES / "model_cells.spice")
-    assert units == {"cr": 3, "cf": 2, "cg": 4, "c1": 1, "c2": 1, "cref": 1}
-    assert ch.wiring(CASES / "model_cells.spice", "ramp_core", "g") == pytest.approx(3e-15)
-    assert ch.wiring(CASES / "model_cells.spice", "ramp_core", "sum", "ramp") == pytest.approx(2e-15)
-    with pytest.raises(spice.SimulationError):
+CELL_UNITS = {"cr": 3, "cf": 2, "cg": 4, "c1": 2, "c2": 1, "cref": 3}
+
+
+@pytest.mark.parametrize("name", ["model_cells.spice", "model_cells_flat.spice"])
+def test_capacitor_units_from_netlist(name):
+    # the comparator as a schematic of subcircuits, and flat as extracted
+    assert ch.capacitor_units(CASES / name) == CELL_UNITS
+    assert ch.wiring(CASES / name, "ramp_core", "g") == pytest.approx(3e-15)
+    assert ch.wiring(CASES / name, "ramp_core", "sum", "ramp") == pytest.approx(2e-15)
+
+
+def test_missing_arrays_fail(tmp_path):
+    with pytest.raises(spice.SimulationError, match="cg"):
         ch.capacitor_units(CASES / "model_cells_no_cg.spice")
+    flat = (CASES / "model_cells_flat.spice").read_text()
+    no_ref = tmp_path / "no_ref.spice"
+    no_ref.write_text(flat.replace("xstage1_reference", "xstage1_other"))
+    with pytest.raises(spice.SimulationError, match="cref"):
+        ch.capacitor_units(no_ref)
+    no_comparator = tmp_path / "no_comparator.spice"
+    no_comparator.write_text(flat.replace("comparator", "other"))
+    with pytest.raises(spice.SimulationError, match="no subcircuit comparator"):
+        ch.capacitor_units(no_comparator)
+
+
+def test_odd_unit_fails(tmp_path):
+    text = (CASES / "model_cells_flat.spice").read_text()
+    for old, new in (("X2 X RAMP sky130_fd_pr__cap_mim_m3_1 l=10 w=10",
+                      "X2 X RAMP sky130_fd_pr__cap_mim_m3_1 l=10 w=5"),
+                     ("X2 X RAMP sky130_fd_pr__cap_mim_m3_1 l=10 w=10",
+                      "X2 X RAMP sky130_fd_pr__cap_mim_m3_1 l=10 w=10 m=2")):
+        netlist = tmp_path / "odd.spice"
+        netlist.write_text(text.replace(old, new))
+        with pytest.raises(spice.SimulationError, match="c2 unit"):
+            ch.capacitor_units(netlist)
+
+
+def test_flat_cell_names_inner_nets_as_extracted():
+    text = (CASES / "model_cells.spice").read_text()
+    flat = {item.name: item.nodes for item in spice.flat_cell(text, "comparator")}
+    assert flat["xstage1_xmp_in"] == ["xstage1_out", "x_gate", "xstage1_tail", "avss"]
+    assert flat["xcaps_xc1_1"] == ["x", "s"]
+    assert flat["xcd"] == ["reference", "avss"]
+
+
+@pytest.mark.parametrize("name, found", [("model_cells.spice", "xstage1.tail"),
+                                         ("model_cells_flat.spice", "xstage1_tail")])
+def test_inner_net_follows_the_netlist(name, found):
+    text = (CASES / name).read_text()
+    assert spice.inner_net(text, "comparator", "xstage1.tail") == found
+    assert spice.inner_net(text, "comparator", "s") == "s"
+    with pytest.raises(spice.SimulationError, match="no net"):
+        spice.inner_net(text, "comparator", "xstage2.coupled")
+
+
+def test_netlist_garbles_fail():
+    with pytest.raises(spice.SimulationError, match="continuation"):
+        spice.netlist_lines("+ a b\n")
+    with pytest.raises(spice.SimulationError, match="unknown kind"):
+        spice.flat_cell(".subckt a p\nZ1 p 0 1\n.ends\n", "a")
+    with pytest.raises(spice.SimulationError, match="ports"):
+        spice.flat_cell(".subckt a p\nX1 p 0 b\n.ends\n.subckt b q\nC1 q 0 1f\n.ends\n", "a")
 
 
 def test_gate_for_current():

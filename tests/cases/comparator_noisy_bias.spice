@@ -1,5 +1,8 @@
 * bias with a poly resistor in the vcmp branch
-.subckt comparator_stage1 gate x out vcmp pbias az1 az1_b AVDD AVSS
+.subckt comparator X X_GATE vcmp AVDD AVSS
+XSTAGE1 X_GATE X stage1 vcmp AVDD AVSS comparator_stage1
+.ends comparator
+.subckt comparator_stage1 gate x out vcmp AVDD AVSS
 * sky130_fd_pr__res_high_po_0p35 named in a comment only
 XMP_IN out gate tail tail sky130_fd_pr__pfet_01v8_lvt W=8 L=0.75
 .ends comparator_stage1
