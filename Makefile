@@ -61,15 +61,16 @@ model-plots:
 # Records outside CI
 # ----------------------------------------------------------------------------
 # Each writes its record under doc/, failures too, and takes a long time:
-# crossings about ten CPU-minutes, mismatch five adc runs of about half an hour.
+# crossings about ten CPU-minutes, gain-spread 20 clock-free channel runs of about a
+# CPU-minute each, two at a time.
 
-.PHONY: crossings mismatch model-records linearity
+.PHONY: crossings gain-spread model-records linearity
 
 crossings: rtl layout
 	$(PYTHON) sweeps/record.py crossings
 
-mismatch: rtl layout
-	$(PYTHON) sweeps/record.py mismatch
+gain-spread: layout
+	$(PYTHON) sweeps/record.py gain-spread
 
 # the model at every corner, about 5 CPU-minutes a corner
 model-records: layout
@@ -89,3 +90,4 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 
 layout:
 	$(PYTHON_EXE) layout/ramp_core.py $(BUILD)/gds/ramp_core.gds
+	$(PYTHON_EXE) layout/comparator.py $(BUILD)/gds/comparator.gds

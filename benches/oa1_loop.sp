@@ -79,10 +79,17 @@ Cx_rmp ramp  AVSS  428f
 Cx_sum sum   AVSS  206f
 Cx_sr  sum   ramp  61f
 
-* comparator side of RAMP, estimates: C2 and C1 bottom plates (met3 over
-* substrate, 3 fF a unit) and the channel wiring
-Cb_c2  ramp  AVSS  15f
-Cb_c1  s     AVSS  15f
+* wiring of the drawn comparator, from its extracted netlist: RAMP 55.2 fF,
+* of which 32.3 fF to the supplies and quiet nets (C2's bottom plate), 14.0
+* fF to X and 8.9 fF to S; S 64.9 fF, of which 41.8 fF to the supplies,
+* references and quiet nets (C1's bottom plate) and 14.3 fF to X
+Cc_rmp ramp  AVSS  32.3f
+Cc_rx  ramp  x     14.0f
+Cc_rs  ramp  s     8.9f
+Cc_s   s     AVSS  41.8f
+Cc_sx  s     x     14.3f
+
+* channel wiring between the blocks, the estimate of cells/adc_channel.spice
 Cw_rmp ramp  AVSS  50f
 
 .ends ramp_loads

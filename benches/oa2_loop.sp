@@ -45,7 +45,31 @@ XCF3   q  p sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
 XCF4   q  p sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
 Vp     p_src 0 1.4
 Rp     p_src p 1k
-Cw_q   q   0 10f
+
+* ----------------------------------------------------------------------------
+* Wiring of the drawn core, from its extracted netlist
+* ----------------------------------------------------------------------------
+
+* Sink gate net, 97.9 fF in all: 42.4 fF to the supplies and 1.9 fF to the
+* phase lines and other quiet nets, 19.6 fF to OA2's mirror diode, 16.9 fF
+* to G, 8.8 fF to OA2's tail, 2.5 fF to the sink drain and 1.7 fF to Q. The
+* couplings inside OA2 and the sink reach their nets by hierarchical name.
+* The 4.0 fF to the share switch's middle node is left out, because q_hold
+* ties that node to the sink gate through the ramp and the track.
+Cx_gate   out 0          44.3f
+Cx_diode  out xoa2.diode 19.6f
+Cx_g      out g          16.9f
+Cx_tail   out xoa2.tail  8.8f
+Cx_drain  out xsrc.drain 2.5f
+Cx_gq     out q          1.7f
+
+* Q, 41.1 fF in all: 24.6 fF to the supplies and quiet nets, 10.5 fF to P,
+* 2.4 fF to the middle node (so to the sink gate), 1.9 fF to G and the 1.7 fF
+* above
+Cx_q      q   0          24.6f
+Cx_qp     q   p          10.5f
+Cx_qmid   q   out        2.4f
+Cx_qg     q   g          1.9f
 
 * ----------------------------------------------------------------------------
 * Loop gain; benches/measure.py takes the margin from the written loop gain

@@ -1,11 +1,11 @@
 # ----------------------------------------------------------------------------
-# record.py  crossing and mismatch records outside CI
+# record.py  crossing, gain spread and model records outside CI
 # ----------------------------------------------------------------------------
 """Runs benches through ``signoff sim`` and writes their figures as a record.
 
     python3 sweeps/record.py crossings     doc/crossings.rst
-    python3 sweeps/record.py mismatch      doc/mismatch.rst
-    python3 sweeps/record.py mismatch --written   the same from the last run's folders
+    python3 sweeps/record.py gain-spread   doc/mismatch.rst
+    python3 sweeps/record.py gain-spread --written   the same from the last run's folders
     python3 sweeps/record.py model [CORNER ...]   doc/model_records.rst
     python3 sweeps/record.py linearity     doc/linearity.rst
     python3 sweeps/record.py linearity --written   the same from the last run's folder
@@ -14,10 +14,13 @@ Every run is recorded, failures too: a bench that does not finish or prints
 no figure is written as failed with the reason that signoff gave.
 """
 
+import json
 import math
 import re
+import statistics
 import subprocess
 import sys
+import textwrap
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
@@ -53,9 +56,11 @@ VPRESET_V = 0.335
 # Runs
 # ----------------------------------------------------------------------------
 
-def run_bench(config, bench, corner, samples=0):
+def run_bench(config, bench, corner, samples=0, cores=None):
     """One ``signoff sim`` run: its rows, its text and the run folders it left."""
     command = ["signoff", "sim", config, bench, "--corner", corner, "--samples", str(samples)]
+    if cores:
+        command += ["-j", str(cores)]
     result = subprocess.run(command, capture_output=True, text=True)
     text = result.stdout + result.stderr
     rows = {}
@@ -138,10 +143,13 @@ def crossings(config="sweeps/crossings.toml", output="doc/crossings.rst"):
         "",
         "Each short bench was run once with ``signoff sim sweeps/crossings.toml",
         "BENCH --corner CORNER --samples 0`` at the crossings below, without",
-        "mismatch. The ramp bench simulates the extracted ramp_core, and the",
-        "loop benches the schematics of OA1, OA2 and the comparator. A row that",
-        "the bench judges is given as signoff printed it, whose words 'on the",
-        "schematic' are kept although ramp_core is extracted in the ramp runs.",
+        "mismatch. The ramp bench simulates the extracted ramp_core, and",
+        "comparator_az and comparator_block the extracted comparator. oa1_loop",
+        "and oa2_loop simulate the schematics of OA1 and OA2, loaded with the",
+        "wiring of the drawn ramp_core and comparator from their extracted",
+        "netlists. A row that the bench judges is given as signoff printed it.",
+        "Its words 'on the schematic' refer to the bias cell, which has no",
+        "layout, and not to the blocks named above.",
         "",
     ]
     for number, (bench, names) in enumerate(CROSSING_FIGURES.items(), 1):
@@ -184,8 +192,16 @@ def crossings(config="sweeps/crossings.toml", output="doc/crossings.rst"):
 
 
 # ----------------------------------------------------------------------------
-# Mismatch of whole conversions
+# Gain spread over mismatch samples
 # ----------------------------------------------------------------------------
+
+GAIN_CODES = [("vin", "code of 1.35 V", 972), ("init", "test code VREF_INIT", 0),
+              ("last", "test code VREF_LAST", 1023)]
+GAIN_MIDCODE = 972.5
+GAIN_SPAN_V = 1.0
+GAIN_VREF_LAST = 1.4
+NETLIST_LINE = re.compile(r"^Not a sign-off\. (?:Schematic of ([\w, ]+)|Configured netlists|Extracted netlists);")
+
 
 def sample_folders(folder, corner):
     """Run folders of one corner: the nominal run, then the samples in order."""
@@ -193,63 +209,225 @@ def sample_folders(folder, corner):
         return int(path.name.rsplit("_", 1)[1])
     samples = sorted((path for path in folder.glob(f"{corner}_sample_*") if path.is_dir()), key=number)
     nominal = [folder / corner] if (folder / corner).is_dir() else []
-    return [path for path in nominal + samples if (path / "run.log").exists()]
+    return [path for path in nominal + samples if (path / "command.log").exists()]
 
 
-def mismatch(samples=5, config="signoff/adc_channel.toml", output="doc/mismatch.rst", run=True):
-    if run:
-        code, text, rows, folder = run_bench(config, "adc", "tt", samples)
+def schematic_cells(text):
+    """Cells that signoff simulated from their schematics, from its last line."""
+    for line in text.splitlines():
+        match = NETLIST_LINE.match(line.strip())
+        if match:
+            return [] if match[1] is None else [cell.strip() for cell in match[1].split(",")]
+    raise measure.MeasureError("signoff did not say which netlists ran")
+
+
+def gain_sample(path):
+    """Codes, trips and state of one sample's run folder."""
+    log = (path / "command.log").read_text(errors="replace")
+    errors = [line.strip() for line in log.splitlines() if line.startswith("gain_spread.py:")]
+    saved = path / "gain_spread.json"
+    if not saved.exists():
+        return {"state": f"failed: {errors[0] if errors else 'no gain_spread.json'}"[:160]}
+    result = json.loads(saved.read_text())
+    result["state"] = f"failed: {errors[0]}"[:160] if errors else "ran"
+    return result
+
+
+def count(k):
+    return "none" if k is None else k
+
+
+def clocks(trip):
+    return "none" if trip is None else f"{trip:.2f}"
+
+
+def paragraph(text):
+    return textwrap.wrap(text, width=76, break_on_hyphens=False, break_long_words=False)
+
+
+def ramp_share(end_v):
+    """Counts that a ramp end off VREF_LAST moves the trip of the mid-code 972 input."""
+    return -GAIN_MIDCODE * (end_v - GAIN_VREF_LAST) / GAIN_SPAN_V
+
+
+def spread(values, ideal):
+    """Mean, sigma and the value farthest from ideal, or None where too few."""
+    if not values:
+        return None, None, None
+    sigma = statistics.stdev(values) if len(values) > 1 else None
+    return statistics.fmean(values), sigma, ideal + measure.worst([value - ideal for value in values])
+
+
+def gain_record(samples, schematic, command, note=""):
+    """Lines of doc/mismatch.rst from the samples read by gain_sample."""
+    ran = [sample for sample in samples if "code_vin" in sample]
+    mean_trip = statistics.fmean(s["trip_vin_clk"] for s in ran if s.get("trip_vin_clk") is not None) \
+        if any(s.get("trip_vin_clk") is not None for s in ran) else None
+    mean_share = statistics.fmean(ramp_share(s["end_vin_v"]) for s in ran) if ran else None
+    settled = [s["settled_ramp"] for s in ran]
+    drawn = [cell for cell in ("ramp_core", "comparator") if cell not in schematic]
+    plain = [cell for cell in ("ramp_core", "comparator", "bias") if cell in schematic]
+    netlists = " and ".join(
+        part for part in (f"the extracted {' and '.join(drawn)}" if drawn else "",
+                          f"the schematic {' and '.join(plain)}" if plain else "") if part)
+    first = ran[0] if ran else {}
+    lat = f"LAT = {first['lat']}" if "lat" in first else "LAT"
+    preset = f" ({first['vpreset_v']:.3f} V)" if "vpreset_v" in first else ""
+    vin = f" of {first['vin_v']:.6f} V" if "vin_v" in first else ""
+    if not settled:
+        settling = ""
+    elif min(settled) == max(settled):
+        settling = f" Every sample that gave codes had settled by ramp {min(settled)}."
     else:
-        code, text, rows = 0, "", {}
-        folder = Path("build/signoff") / f"{Path(config).stem}.sim.adc" / "spec" / "adc"
-    folders = sample_folders(folder, "tt")
-    names = measure.ADC_DC + [measure.ADC_TEST_INIT, measure.ADC_TEST_LAST]
-    table, states = [], []
-    for path in folders:
-        figures = folder_figures(path)
-        try:
-            values = measure.read_samples((path / "run.log").read_text(errors="replace"), measure.ADC_SAMPLES)
-            result = measure.adc_figures(values, measure.ADC_DC, measure.ADC_TEST_INIT, measure.ADC_TEST_LAST)
-            state = "ran"
-        except measure.MeasureError as error:
-            result, state = {}, f"failed: {error}"
-        codes = [cell(figures.get(f"code{n}")) for n in names]
-        label = "nominal" if path.name == "tt" else path.name.replace("tt_sample_", "sample ")
-        table.append([label, *codes, cell(result.get("dc_error_lsb")),
-                      cell(result.get("end_spread_mv")), state])
-        states.append(state)
+        settling = f" The samples that gave codes settled by ramps {min(settled)} to {max(settled)}."
+
     lines = [
         "..",
-        "   Generated by sweeps/record.py mismatch (make mismatch); do not edit.",
+        "   Generated by sweeps/record.py gain-spread (make gain-spread); do not edit.",
         "",
         "==========================================",
-        "Mismatch of whole conversions",
+        "Column gain spread from mismatch",
         "==========================================",
         "",
-        f"The adc bench was run at tt with ``signoff sim {config} adc --corner tt",
-        f"--samples {samples}``, each sample drawing the mismatch of every device",
-        "of the channel (C1 and C2, the comparator, OA1, OA2 and the rest) with a",
-        "fixed seed. The ideal codes of conversions 17 to 21 are 51, 300, 512, 750",
-        "and 972 (mid-code inputs). Conversions 22 and 23 are the test codes of",
-        "VREF_INIT and VREF_LAST.",
+        "1. Runs",
+        "========",
         "",
-        "The codes of each sample are listed below.",
+        *paragraph(
+            "The gain of a column is set by the ratio of C1 to C2 in its comparator and by "
+            "its ramp, whose end the loop holds at VREF_LAST. C1 and C2 have no loop, so "
+            "their mismatch (0.18 % at one sigma in the design estimate, about 1.7 LSB at "
+            f"code 972) stays in every code. The channel was simulated clock-free with "
+            f"``{command}``, which ran {netlists}, with the channel's own phase drivers fed "
+            "from PWL sources. Each sample draws the mismatch of every device with "
+            "signoff's fixed seed of that sample."),
+        "",
+        *paragraph(
+            "The phases are the outputs of rtl/adc_ctrl.sv, simulated edge by edge "
+            "(sweeps/phase_table.sv). After reset is released with the gate at VPRESET"
+            f"{preset}, ramps 1 to 16 convert a DC input{vin} (VREF_INIT + 972.5 LSB). TEST is then raised, ramp 17 converts VREF_INIT and ramp 18 VREF_LAST, "
+            "with its ramp 12 counts longer and no track or share. The logic starts the "
+            "VREF_LAST conversion only after 16 shares since release, which sets the length "
+            "of the run. A sample has settled from the ramp after which every VIN ramp end "
+            f"lies within 0.1 mV of that of ramp 16.{settling}"),
+        "",
+        *paragraph(
+            "Codes are read as the logic reads COMP. The first count k at which the "
+            f"two-flop synchroniser reads COMP high gives CODE = k - LAT ({lat}), clipped "
+            "to 0 to 1023. No trip reads 1023, or 0 in the VREF_LAST test conversion. The "
+            "trip is also given in clocks from the ramp start, before the synchroniser."),
         "",
     ]
-    header = ["sample", *[f"code {n}" for n in names], "dc error (LSB)", "end spread (mV)", "state"]
-    lines += rst_table(header, table) if table else ["No sample left a run folder."]
-    lines += [""]
+    if note:
+        lines += [*paragraph(note), ""]
+
+    lines += ["2. Codes",
+              "========",
+              "",
+              "Every sample is listed below, failures too. The held ramp end is that of",
+              "ramp 16 at count 1070, against VREF_LAST. The ramp share is the part of",
+              "the 1.35 V trip that the ramp end explains, and the rest is what remains",
+              "of the trip's deviation from the mean, mostly C1/C2 with a little of the",
+              "comparator's lag and switch charge. Both are in LSB.",
+              ""]
+    header = ["seed", "code 1.35 V", "k", "trip (clk)", "code INIT", "k INIT", "code LAST", "k LAST",
+              "trip LAST (clk)", "ramp end (mV)", "settled", "ramp share", "rest", "state"]
+    table = []
+    for sample in samples:
+        seed = sample.get("seed") or sample.get("label", "--")
+        if "code_vin" not in sample:
+            table.append([seed, *["--"] * (len(header) - 2), sample["state"]])
+            continue
+        share = ramp_share(sample["end_vin_v"])
+        rest = None
+        if sample.get("trip_vin_clk") is not None and mean_trip is not None:
+            rest = sample["trip_vin_clk"] - mean_trip - (share - mean_share)
+        table.append([seed, sample["code_vin"], count(sample["k_vin"]), clocks(sample["trip_vin_clk"]),
+                      sample["code_init"], count(sample["k_init"]), sample["code_last"],
+                      count(sample["k_last"]), clocks(sample["trip_last_clk"]),
+                      f"{1e3 * (sample['end_vin_v'] - GAIN_VREF_LAST):.3f}", sample["settled_ramp"],
+                      f"{share - mean_share:.2f}", "--" if rest is None else f"{rest:.2f}", sample["state"]])
+    lines += rst_table(header, table) + [""]
+
+    lines += ["3. Spread",
+              "=========",
+              "",
+              f"Over the {len(ran)} samples that gave codes, the codes spread as below. The",
+              "worst is the code farthest from the ideal one.",
+              ""]
+    spread_rows = []
+    for kind, name, ideal in GAIN_CODES:
+        mean, sigma, far = spread([s[f"code_{kind}"] for s in ran], ideal)
+        spread_rows.append([name, ideal, "--" if mean is None else f"{mean:.2f}",
+                            "--" if sigma is None else f"{sigma:.2f}", "--" if far is None else f"{far:.0f}"])
+    lines += rst_table(["code", "ideal", "mean", "sigma", "worst"], spread_rows) + [""]
+    at_once = [s for s in ran if s.get("k_init") == 2]
+    short = [s for s in ran if s["code_last"] != 1023]
+    if ran and len(at_once) == len(ran):
+        lines += [*paragraph(
+            "The VREF_INIT conversion tripped within the first count (k = 2) in every sample, "
+            "so its code of 0 shows no spread."), ""]
+    if short:
+        lines += [*paragraph(
+            f"The VREF_LAST test code read below 1023 in {len(short)} of {len(ran)} samples "
+            f"(seeds {', '.join(str(s.get('seed')) for s in short)}), where the column's gain "
+            "puts the first synchronised count k below 1029."), ""]
+
+    trips = [[s[f"trip_{kind}_clk"] for s in ran if s.get(f"trip_{kind}_clk") is not None]
+             for kind in ("vin", "init", "last")]
+    shares = [ramp_share(s["end_vin_v"]) for s in ran]
+    if len(trips[0]) > 1 and len(shares) > 1:
+        rests = [s["trip_vin_clk"] - mean_trip - (ramp_share(s["end_vin_v"]) - mean_share)
+                 for s in ran if s.get("trip_vin_clk") is not None]
+        lines += ["The trip of the 1.35 V input splits into the ramp's share and the rest",
+                  "as follows, in LSB at one sigma.", ""]
+        lines += rst_table(["part", "sigma (LSB)"],
+                           [["trip of 1.35 V", cell(statistics.stdev(trips[0]))],
+                            ["ramp share", cell(statistics.stdev(shares))],
+                            ["rest (C1/C2)", cell(statistics.stdev(rests))]]) + [""]
+    failed = [sample for sample in samples if sample["state"] != "ran"]
+    if failed:
+        lines += [f"{len(failed)} of {len(samples)} samples failed; their reasons are in the table.", ""]
+    return lines
+
+
+def gain_spread(samples=20, config="sweeps/gain_spread.toml", output="doc/mismatch.rst", run=True):
+    RECORDS.mkdir(parents=True, exist_ok=True)
+    kept = RECORDS / "gain_spread_signoff.txt"
+    command = f"signoff sim {config} gain_spread --corner tt --samples {samples}"
+    folder = Path("build/signoff") / f"{Path(config).stem}.sim.gain_spread" / "spec" / "gain_spread"
     if run:
-        lines += [f"signoff sim exited with {code}."]
+        code, text, rows, folder = run_bench(config, "gain_spread", "tt", samples, cores=2)
+        kept.write_text(text)
+    elif kept.exists():
+        text = kept.read_text()
     else:
-        lines += ["This record was written from the run folders that the last",
-                  "``signoff sim`` of the adc bench left, not from a new run."]
-    if len(folders) != samples + 1:
-        lines += [f"Only {len(folders)} of {samples + 1} runs left a run folder: {first_error(text)}"]
-    for row, verdict in rows.items():
-        lines += [f"Row {row}: {verdict}."]
+        text = ""
+    try:
+        schematic = schematic_cells(text)
+    except measure.MeasureError as error:
+        Path(output).write_text("\n".join([
+            "..", "   Generated by sweeps/record.py gain-spread (make gain-spread); do not edit.", "",
+            f"The gain spread run gave no record: {error}.", ""]))
+        print(f"gain-spread: failed, {error}", flush=True)
+        return 1
+    found = []
+    for path in sample_folders(folder, "tt"):
+        sample = gain_sample(path)
+        sample.setdefault("seed", path.name.replace("tt_sample_", "") if path.name != "tt" else "nominal")
+        found.append(sample)
+    note = ""
+    if len(found) != samples:
+        note = f"Only {len(found)} of {samples} samples left a run folder: {first_error(text)}"
+    if not run:
+        note = (note + " " if note else "") + "This record was written from the run folders of the last run."
+    if "comparator" in schematic:
+        note = (note + " " if note else "") + ("The comparator's schematic ran, not its extracted "
+                                               "layout, so C1, C2 and X carry no wiring.")
+    lines = gain_record(found, schematic, command, note)
     Path(output).write_text("\n".join(lines) + "\n")
-    return 0 if code == 0 and len(folders) == samples + 1 and all(s == "ran" for s in states) else 1
+    states = [sample["state"] for sample in found]
+    print(f"gain-spread: {states.count('ran')} of {samples} samples ran", flush=True)
+    return 0 if len(found) == samples and all(state == "ran" for state in states) else 1
 
 
 # ----------------------------------------------------------------------------
@@ -386,13 +564,13 @@ def linearity(config="sweeps/linearity.toml", output="doc/linearity.rst", run=Tr
 def main(arguments):
     if arguments[:1] == ["crossings"]:
         return crossings()
-    if arguments[:1] == ["mismatch"]:
-        return mismatch(run="--written" not in arguments)
+    if arguments[:1] == ["gain-spread"]:
+        return gain_spread(run="--written" not in arguments)
     if arguments[:1] == ["model"]:
         return model(corners=arguments[1:] or None)
     if arguments[:1] == ["linearity"]:
         return linearity(run="--written" not in arguments)
-    print("usage: record.py crossings|mismatch|model|linearity", file=sys.stderr)
+    print("usage: record.py crossings|gain-spread|model|linearity", file=sys.stderr)
     return 2
 
 
