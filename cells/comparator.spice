@@ -113,14 +113,17 @@ XMN_ROUT   out_source AVDD AVSS AVSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=
 * output load
 * The output pole sets the comparator's noise bandwidth, about 1.2 MHz with
 * stage 2 attached, which keeps stage 1 under 0.2 LSB while the trip delay
-* spread stays under 1 clock. The load sits inside stage 1, so a noise run
-* of this stage alone sees most of it. The NMOS gate is inverted at the out
-* level at every corner. The hvt PMOS gate to AVDD is inverted only where
-* AVDD - out is large, so it adds least at ss and 1.62 V and most at ff and
-* 1.98 V, where the noise is highest. Supply noise coupled through it
-* refers to X divided by the stage gain.
-XMN_LOAD   AVSS out AVSS AVSS sky130_fd_pr__nfet_01v8 W=1.5 L=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMP_LOAD   AVDD out AVDD AVDD sky130_fd_pr__pfet_01v8_hvt W=2 L=1.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* spread stays under 1 clock. The gates are sized for the drawn cell, whose
+* wiring on out (about 25 fF in its extracted netlist) takes the place of
+* gate area: with W=0.7 and 0.7 by L=0.7 and 0.9 the extracted stage 1 has
+* the output pole that the schematic had with W=1.5 and 2 by L=1.5, so the
+* schematic alone is faster and a little noisier than the drawn cell. The
+* NMOS gate is inverted at the out level at every corner. The hvt PMOS gate
+* to AVDD is inverted only where AVDD - out is large, so it adds least at
+* ss and 1.62 V and most at ff and 1.98 V, where the noise is highest.
+* Supply noise coupled through it refers to X divided by the stage gain.
+XMN_LOAD   AVSS out AVSS AVSS sky130_fd_pr__nfet_01v8 W=0.7 L=0.7 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMP_LOAD   AVDD out AVDD AVDD sky130_fd_pr__pfet_01v8_hvt W=0.7 L=0.9 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
 
 * az1 transmission gate
 * X sits near vcmp, where at ss and 1.62 V a regular pair is off, so both

@@ -32,8 +32,8 @@ STAGE1_DEVICES = {
     "XMN_RDIODE": ("nfet",     0.5,  20.0, "diode_source", "AVDD",      "AVSS"),
     "XMN_OUT":    ("nfet_lvt", 2.0,  1.0,  "stage1",       "mirror",    "out_source"),
     "XMN_ROUT":   ("nfet",     0.5,  20.0, "out_source",   "AVDD",      "AVSS"),
-    "XMN_LOAD":   ("nfet",     1.5,  1.5,  "AVSS",         "stage1",    "AVSS"),
-    "XMP_LOAD":   ("pfet_hvt", 2.0,  1.5,  "AVDD",         "stage1",    "AVDD"),
+    "XMN_LOAD":   ("nfet",     0.7,  0.7,  "AVSS",         "stage1",    "AVSS"),
+    "XMP_LOAD":   ("pfet_hvt", 0.7,  0.9,  "AVDD",         "stage1",    "AVDD"),
     "XMN_AZ":     ("nfet_lvt", 1.0,  0.15, "stage1",       "az1",       "X"),
     "XMP_AZ":     ("pfet_lvt", 1.0,  0.35, "stage1",       "az1_b",     "X"),
     "XMN_AZD":    ("nfet_lvt", 0.5,  0.15, "X",            "az1_b",     "X"),
@@ -62,74 +62,83 @@ STAGE2_DEVICES = {
 TAILS   = [f"XMP_TAIL{i}" for i in range(1, 13)]
 AMPS    = [f"XMP_AMP{i}" for i in range(1, 5)] + ["XMP_THR1", "XMP_THR2"]
 SINKS   = [f"XMN_SINK{i}" for i in range(1, 5)] + ["XMN_THR1", "XMN_THR2"]
-STAGE2P = {**STAGE2_DEVICES, "XMP_LOAD": STAGE1_DEVICES["XMP_LOAD"]}
 
 
 # ----------------------------------------------------------------------------
 # Rows, bottom first
 # ----------------------------------------------------------------------------
 
+# Stage 1 sits above stage 2 and its switches take the lowest row, so az1 and az1_b end
+# below that row and no phase line reaches the rows of the pair, mirror and tail.
+
 # name, groups (polarity, table, items), lanes above and below, nearest first
 ROWS = [
     ("input",
      [("n", INPUT_DEVICES, [("mos", "XMN_INIT"), ("mos", "XMN_HOLD"), ("mos", "XMN_SAMPLE")]),
-      ("p", {**INPUT_DEVICES, **STAGE1_DEVICES}, [("mos", "XMP_SAMPLE"), ("mos", "XMP_LAST"),
-                                                  ("chain", TAILS[:4])])],
-     [["AVSS"], ["s"], ["VIN"], ["VREF_INIT"], ["VREF_LAST"], ["tail"], ["AVDD"]],
-     [["sel_init"], ["hold_ref"], ["sample"], ["sample_b"], ["sel_last_b"], ["tail_gate"]]),
-    ("tails",
-     [("p", STAGE1_DEVICES, [("chain", TAILS[4:])])],
-     [["tail"], ["AVDD"]],
-     [["tail_gate"]]),
+      ("p", INPUT_DEVICES, [("mos", "XMP_SAMPLE"), ("mos", "XMP_LAST")])],
+     [["AVSS"], ["s"], ["VIN"], ["VREF_INIT"], ["VREF_LAST"], ["AVDD"]],
+     [["sel_init"], ["hold_ref"], ["sample"], ["sample_b"], ["sel_last_b"]]),
     ("stage2_n",
-     [("n", STAGE2_DEVICES, [("chain", SINKS), ("chain", ["XMN_AZA", "XMN_AZB"]), ("mos", "XMN_AZD"),
+     [("n", STAGE2_DEVICES, [("mos", "XMN_AZD"), ("chain", ["XMN_AZA", "XMN_AZB"]), ("chain", SINKS),
                              ("mos", "XMN_NA"), ("mos", "XMN_NB")])],
-     [["AVSS"], ["stage2"], ["stage3"], ["coupled"], ["middle"], ["COMP"]],
+     [["AVSS"], ["stage2"], ["stage3"], ["middle"], ["COMP"], ["AVDD"], ["coupled"]],
      [["nbias"], ["az2"], ["az2_b"], ["stage3"], ["comp_en_b"]]),
     ("stage2_p",
-     [("p", STAGE2P, [("chain", AMPS), ("mos", "XMP_AZS"), ("mos", "XMP_NA"), ("mos", "XMP_NB"),
-                      ("mos", "XMP_LOAD")])],
-     [["AVDD"], ["stage2"], ["stage3"], ["middle"], ["stack"], ["COMP"], ["AVSS"]],
-     [["coupled"], ["stage2"], ["az2"], ["comp_en_b"], ["stage3"], ["stage1"]]),
+     [("p", STAGE2_DEVICES, [("chain", AMPS), ("mos", "XMP_AZS"), ("mos", "XMP_NA"), ("mos", "XMP_NB")])],
+     [["AVDD"], ["stage2"], ["stage3"], ["middle"], ["stack"], ["COMP"]],
+     [["AVSS"], ["stage2"], ["az2"], ["comp_en_b"], ["stage3"], ["AVDD"], ["coupled"]]),
+    ("switch1",
+     [("n", STAGE1_DEVICES, [("mos", "XMN_AZ"), ("mos", "XMN_AZD")]),
+      ("p", STAGE1_DEVICES, [("mos", "XMP_AZ"), ("mos", "XMP_AZD")]),
+      ("n", STAGE1_DEVICES, [("mos", "XMN_REFS"), ("mos", "XMN_REFD")]),
+      ("p", STAGE1_DEVICES, [("mos", "XMP_REFS"), ("mos", "XMP_REFD")])],
+     [["AVSS"], ["stage1"], ["reference"], ["AVDD"], ["vcmp"], ["X"]],
+     [["az1"], ["az1_b"], ["AVSS"]]),
+    ("stage1_p",
+     [("p", STAGE1_DEVICES, [("pair", "PAIR")])],
+     [["AVDD"], ["stage1"], ["mirror"], ["tail"]],
+     [["reference"], ["X_GATE"]]),
+    ("stage1_n",
+     [("n", STAGE1_DEVICES, [("mos", "XMN_DIODE"), ("mos", "XMN_OUT"), ("mos", "XMN_LOAD")]),
+      ("p", STAGE1_DEVICES, [("mos", "XMP_LOAD")])],
+     [["AVSS"], ["AVDD"], ["mirror"], ["stage1"], ["diode_source"], ["out_source"]],
+     [["mirror"], ["stage1"]]),
     ("long",
      [("n", STAGE1_DEVICES, [("stack", ["XMN_FILTER", "XMN_RDIODE", "XMN_ROUT"])])],
      [["AVSS"], ["pbias"], ["tail_gate"], ["diode_source"], ["out_source"]],
      [["AVDD"]]),
-    ("stage1_n",
-     [("n", STAGE1_DEVICES, [("mos", "XMN_AZ"), ("mos", "XMN_AZD"), ("mos", "XMN_DIODE"), ("mos", "XMN_OUT"),
-                             ("mos", "XMN_LOAD"), ("mos", "XMN_REFS"), ("mos", "XMN_REFD")])],
-     [["AVSS"], ["stage1"], ["mirror"], ["diode_source"], ["out_source"], ["vcmp"], ["reference"], ["X"]],
-     [["az1_b"], ["az1"], ["mirror"], ["stage1"]]),
-    ("stage1_p",
-     [("p", STAGE1_DEVICES, [("mos", "XMP_AZ"), ("mos", "XMP_AZD"), ("pair", "PAIR"), ("mos", "XMP_REFS"),
-                             ("mos", "XMP_REFD")])],
-     [["AVDD"], ["stage1"], ["mirror"], ["tail"], ["vcmp"], ["reference"], ["X"]],
-     [["az1"], ["az1_b"], ["X_GATE"], ["reference"]]),
+    ("tails_a",
+     [("p", STAGE1_DEVICES, [("chain", TAILS[:6])])],
+     [["tail"], ["AVDD"]],
+     [["tail_gate"]]),
+    ("tails_b",
+     [("p", STAGE1_DEVICES, [("chain", TAILS[6:])])],
+     [["tail"], ["AVDD"]],
+     [["tail_gate"]]),
 ]
+
+# left edge of a row, or "right" for a row against the right margin; others are centred
+ROW_X = {"stage2_p": "right", "switch1": "right", "stage1_p": 4.6}
 
 # nets that run from edge to edge, so that abutted columns share them
 SHARED = ["RAMP", "VREF_INIT", "VREF_LAST", "pbias", "nbias", "vcmp", "AVDD", "AVSS"]
 
 # met3 risers between rows: net, stops as (row, channel); "bottom" is a port
 LINKS = [
-    ("tail",         [("input", "up"), ("tails", "up"), ("stage1_p", "up")]),
-    ("stage1",       [("stage2_p", "down"), ("stage1_n", "up"), ("stage1_n", "down"), ("stage1_p", "up")]),
-    ("mirror",       [("stage1_n", "up"), ("stage1_n", "down"), ("stage1_p", "up")]),
-    ("diode_source", [("long", "up"), ("stage1_n", "up")]),
-    ("out_source",   [("long", "up"), ("stage1_n", "up")]),
-    ("coupled",      [("stage2_n", "up"), ("stage2_p", "down")]),
+    ("tail",         [("stage1_p", "up"), ("tails_a", "up"), ("tails_b", "up")]),
+    ("stage1",       [("switch1", "up"), ("stage1_p", "up"), ("stage1_n", "down"), ("stage1_n", "up")]),
+    ("mirror",       [("stage1_p", "up"), ("stage1_n", "down"), ("stage1_n", "up")]),
+    ("diode_source", [("stage1_n", "up"), ("long", "up")]),
+    ("out_source",   [("stage1_n", "up"), ("long", "up")]),
     ("stage2",       [("stage2_n", "up"), ("stage2_p", "up"), ("stage2_p", "down")]),
     ("stage3",       [("stage2_n", "up"), ("stage2_n", "down"), ("stage2_p", "up"), ("stage2_p", "down")]),
     ("middle",       [("stage2_n", "up"), ("stage2_p", "up")]),
-    ("vcmp",         [("stage1_n", "up"), ("stage1_p", "up")]),
-    ("X",            [("stage1_n", "up"), ("stage1_p", "up")]),
-    ("reference",    [("stage1_n", "up"), ("stage1_p", "up"), ("stage1_p", "down")]),
     ("COMP",         [("bottom", None), ("stage2_n", "up"), ("stage2_p", "up")]),
     ("comp_en_b",    [("bottom", None), ("stage2_n", "down"), ("stage2_p", "down")]),
     ("az2",          [("bottom", None), ("stage2_n", "down"), ("stage2_p", "down")]),
     ("az2_b",        [("bottom", None), ("stage2_n", "down")]),
-    ("az1",          [("bottom", None), ("stage1_n", "down"), ("stage1_p", "down")]),
-    ("az1_b",        [("bottom", None), ("stage1_n", "down"), ("stage1_p", "down")]),
+    ("az1",          [("bottom", None), ("switch1", "down")]),
+    ("az1_b",        [("bottom", None), ("switch1", "down")]),
     ("sample",       [("bottom", None), ("input", "down")]),
     ("sample_b",     [("bottom", None), ("input", "down")]),
     ("hold_ref",     [("bottom", None), ("input", "down")]),
@@ -159,8 +168,13 @@ RISER_PITCH   = 0.8
 RISERS        = (1.0, 23.6)
 PACK_SPACE    = 1.0
 
-# nets kept on a lane of their own, furthest from the devices, when lanes are shared
-APART         = ["X"]
+# nets kept on a lane of their own when lanes are shared
+APART         = ["X", "coupled"]
+
+# held nets, and the nets whose risers keep clear of their lanes because they move once
+# the net is held; az1 opens and COMP is gated low while az2 is still closed
+KEEP_OUT      = {"coupled": [("stage2_n", "up"), ("stage2_p", "down")]}
+KEEP_CLEAR    = ["stage2", "stage3", "middle", "az2", "comp_en_b"]
 
 # half the minimum spacing of each layer, kept from the left and right edges
 EDGE = {"nwell": 0.635, "diff": 0.135, "tap": 0.135, "poly": 0.105, "licon": 0.09, "li": 0.085,
@@ -188,11 +202,25 @@ TAIL_GATE_X   = 21.5
 TOP_AVSS_X    = 22.5
 AVSS_SPINE_X  = 13.45
 AVDD_SPINE_X  = 24.2
-X_GATE_STEP   = 1.5
 
-# stage 2 capacitors, left of the stage 2 PMOS ring
+# risers that pass the stage 1 rows beside them, left and right of the pair, and the
+# shield risers beside VIN and tail_gate
+VIN_RISER_X   = 1.65
+X_RISER_X     = 3.25
+X_GATE_X      = 4.05
+REFERENCE_X   = 23.3
+SHIELD_X      = {"VIN": 2.45, "tail_gate": 22.4}
+
+# heights above the top lane of the rows: VIN step and the X and reference jogs
+VIN_STEP      = 1.1
+X_JOG         = 0.5
+REFERENCE_JOG = 1.5
+
+# stage 2 capacitors, left of the stage 2 PMOS ring, CY on top against stage 1
 SMALL_SIDE    = 4.0
-SMALL_X       = 2.6
+SMALL_X       = 4.1
+STRAP_X       = 2.6
+SMALL_GAP     = 0.7
 
 
 # ----------------------------------------------------------------------------
@@ -292,27 +320,30 @@ def columns(canvas, y0):
 # ----------------------------------------------------------------------------
 
 
-def small_caps(canvas, row, lane_y):
-    """CY (coupled over stage1) and CATT (coupled over AVSS) left of the stage 2 PMOS ring."""
+def small_caps(canvas, row, lanes, top):
+    """CATT (coupled over AVSS) under CY (coupled over stage1), their top below top."""
+    lane_y = lanes["stage2_p"]
     x = SMALL_X
-    cy_y = lane_y["down"]["stage1"] - SMALL_SIDE + 0.9
-    catt_y = lane_y["up"]["AVSS"] - 0.9
-    cy = mim_unit(canvas, x, cy_y, SMALL_SIDE, plate=(0.14, 0.14, 0.6, 0.14))
-    catt = mim_unit(canvas, x, catt_y, SMALL_SIDE, plate=(0.14, 0.14, 0.6, 0.14))
+    margin = (0.14, 0.14, 0.6, 0.14)
+    cy_y = top - 0.14 - SMALL_SIDE
+    catt_y = cy_y - 1.5 - SMALL_SIDE  # bottom plates 1.2 um apart
+    cy = mim_unit(canvas, x, cy_y, SMALL_SIDE, plate=margin)
+    catt = mim_unit(canvas, x, catt_y, SMALL_SIDE, plate=margin)
+
+    # AVSS plate of CATT onto a full-width AVSS lane under it
     side = x + SMALL_SIDE + 0.3
-    via(canvas, "via2", side, lane_y["down"]["stage1"])
-    via(canvas, "via2", side, lane_y["up"]["AVSS"])
-    row.extra.setdefault(("down", "stage1"), []).append(side)
-    row.extra.setdefault(("up", "AVSS"), []).append(side)
+    avss_y = max(y for name in lanes for channel in ("up", "down") for net, y in lanes[name][channel].items()
+                 if net == "AVSS" and catt_y + 0.15 < y < catt_y + SMALL_SIDE - 0.15)
+    via(canvas, "via2", side, avss_y)
 
     # top plates to the coupled lane, clear of the plates
     exit_x = x + SMALL_SIDE + 1.34 + 0.6
     coupled_y = lane_y["down"]["coupled"]
-    canvas.vwire("met4", cy[0], min(cy[1], coupled_y), catt[1], 1.0)
+    canvas.vwire("met4", cy[0], min(catt[1], coupled_y), cy[1], 1.0)
     canvas.hwire("met4", cy[0], exit_x + 0.25, coupled_y, 0.5)
     stack(canvas, exit_x, coupled_y, "met2", "met4")
     row.extra.setdefault(("down", "coupled"), []).append(exit_x)
-    return exit_x, (cy_y - 1.5, catt_y + SMALL_SIDE + 1.5)
+    return exit_x, (min(catt_y, coupled_y) - 1.5, top + 0.5), top
 
 
 # ----------------------------------------------------------------------------
@@ -335,8 +366,8 @@ def place_rows(canvas, plan):
         height, width = row_height(groups)
         y = top + ROW_SPACE + DOWN_OFFSET + LANE_PITCH * (len(down_lanes) - 1)
         up_base = y + height + 1.7
-        x = (WIDTH - width) / 2
-        if name == "stage2_p":
+        x = ROW_X.get(name, (WIDTH - width) / 2)
+        if x == "right":
             x = WIDTH - 0.9 - width
         row = Row(canvas, y, up_base, y - DOWN_OFFSET, x=x, device_gap=DEVICE_GAP, group_gap=GROUP_GAP)
         for polarity, table, items in groups:
@@ -359,7 +390,8 @@ def lane_positions(row, up_lanes, down_lanes):
 
 
 def pack_lanes(rows, plan):
-    """Nets that do not overlap along x share a lane, nearest lanes first."""
+    """Nets that do not overlap along x share a lane, nearest lanes first; a net in
+    APART keeps a lane of its own where it is listed."""
     packed = {}
     for name, (up_lanes, down_lanes) in plan.items():
         result = []
@@ -367,18 +399,18 @@ def pack_lanes(rows, plan):
             tracks = rows[name].tracks[channel]
             order = [net for nets in lanes for net in nets if net in tracks]
             filled = []
-            for net in sorted(order, key=lambda net: net in APART):
+            for net in order:
                 x1, x2, y = tracks[net]
-                wide = x1 <= 0.0 and x2 >= WIDTH
+                alone = (x1 <= 0.0 and x2 >= WIDTH) or net in APART
                 for lane in filled:
-                    if wide or lane["wide"] or net in APART:
+                    if alone or lane["alone"]:
                         continue
                     if all(x1 > b + PACK_SPACE or a > x2 + PACK_SPACE for a, b in lane["spans"]):
                         lane["nets"].append(net)
                         lane["spans"].append((x1, x2))
                         break
                 else:
-                    filled.append({"nets": [net], "spans": [(x1, x2)], "wide": wide})
+                    filled.append({"nets": [net], "spans": [(x1, x2)], "alone": alone})
             result.append([lane["nets"] for lane in filled])
         packed[name] = tuple(result)
     return packed
@@ -422,69 +454,113 @@ def build(plan):
     canvas.vwire("met1", RAMP_X, ramp_y, y0 + 0.3, 0.3)
     via(canvas, "via1", RAMP_X, ramp_y)
 
-    # s, VIN and tail_gate cross both lanes on met1 and go on down on met3
+    # s and tail_gate cross both lanes on met1 and go on down on met3
     via(canvas, "via1", S_X, y0 + 0.3)
     via(canvas, "via1", TAIL_GATE_X, y0 + 0.3)
-    top_y = sheet["top"] + 2.0
-    for x, high in ((S_X, y0 + 0.3), (TAIL_GATE_X, y0 + 0.3), (VIN_X, top_y)):
-        canvas.vwire("met1", x, step_y, high, 0.3)
+    for x in (S_X, TAIL_GATE_X):
+        canvas.vwire("met1", x, step_y, y0 + 0.3, 0.3)
         stack(canvas, x, step_y, "met1", "met3")
 
-    # VIN pad at the top, for the column line above
+    # VIN from its pad at the top down the sheet column on met1, then on met2 over to
+    # its riser on the left margin, so that it passes the stage 1 rows away from them
+    top_y = sheet["top"] + 2.0
+    vin_y = rows_top + VIN_STEP
+    canvas.vwire("met1", VIN_X, vin_y, top_y, 0.3)
+    via(canvas, "via1", VIN_X, vin_y)
+    canvas.hwire("met2", VIN_RISER_X, VIN_X, vin_y, 0.32)
+    via(canvas, "via2", VIN_RISER_X, vin_y)
     stack(canvas, VIN_X, top_y, "met1", "met3")
     canvas.rect("met3", VIN_X - 0.5, top_y - 0.5, VIN_X + 0.5, top_y + 0.5)
     canvas.label("met3", "VIN", VIN_X, top_y)
 
-    # long risers from the columns
+    # X and reference spines come down to a met4 jog onto their risers beside the pair
+    x_spine, reference_spine = signal["x"], sheet["x"]
+    jogs = {"X": (X_RISER_X, x_spine, rows_top + X_JOG),
+            "reference": (REFERENCE_X, reference_spine, rows_top + REFERENCE_JOG)}
+    for net, (riser, spine, y) in jogs.items():
+        stack(canvas, riser, y, "met3", "met4")
+        canvas.hwire("met4", riser, spine, y, 0.5)
+        canvas.vwire("met4", spine, y - 0.25, y0, SPINE_WIDTH)
+
+    # long risers
     long_links = {
         "s":         (S_X, [("input", "up")], step_y),
-        "VIN":       (VIN_X, [("input", "up")], step_y),
-        "tail_gate": (TAIL_GATE_X, [("input", "down"), ("tails", "down"), ("long", "up")], step_y),
+        "VIN":       (VIN_RISER_X, [("input", "up")], vin_y),
+        "tail_gate": (TAIL_GATE_X, [("long", "up"), ("tails_a", "down"), ("tails_b", "down")], step_y),
+        "X":         (X_RISER_X, [("switch1", "up")], jogs["X"][2]),
+        "reference": (REFERENCE_X, [("switch1", "up"), ("stage1_p", "down")], jogs["reference"][2]),
     }
 
-    # X and reference spines end on the lanes above the pair, so neither runs over it
-    x_spine, reference_spine = signal["x"], sheet["x"]
-    spine_stops = {"X": x_spine, "reference": reference_spine}
-    for net, x in spine_stops.items():
-        rows["stage1_p"].extra.setdefault(("up", net), []).append(x)
-        canvas.vwire("met4", x, lanes["stage1_p"]["up"][net] - 0.25, y0, SPINE_WIDTH)
-
-    # X_GATE riser to a met4 pad beside the X spine
-    x_gate = x_spine + X_GATE_STEP
-    gate_y = y0 - 2.5
-    rows["stage1_p"].extra.setdefault(("down", "X_GATE"), []).append(x_gate)
+    # X_GATE port on its lane beside the X riser
+    gate_y = lanes["stage1_p"]["down"]["X_GATE"]
+    rows["stage1_p"].extra.setdefault(("down", "X_GATE"), []).append(X_GATE_X)
 
     # supply spines, stacked onto every supply lane
     supply_spines = {"AVSS": AVSS_SPINE_X, "AVDD": AVDD_SPINE_X}
     for name in plan:
         for channel in ("up", "down"):
-            for net, x in supply_spines.items():
-                if net in lanes[name][channel]:
-                    rows[name].extra.setdefault((channel, net), []).append(x)
+            for net in lanes[name][channel]:
+                if net in supply_spines:
+                    rows[name].extra.setdefault((channel, net), []).append(supply_spines[net])
     canvas.vwire("met4", AVDD_SPINE_X, PORT_TOP, sheet["top"], 0.5)
     canvas.vwire("met4", AVSS_SPINE_X, PORT_TOP, y0, 0.5)
 
     # full-width tracks of the shared nets
     for name in plan:
         for channel in ("up", "down"):
-            for net in SHARED:
-                if net in lanes[name][channel]:
+            for net in lanes[name][channel]:
+                if net in SHARED:
                     rows[name].extra.setdefault((channel, net), []).extend([0.2, WIDTH - 0.2])
 
-    # stage 2 capacitors beside the stage 2 PMOS ring
-    coupled_exit, small_zone = small_caps(canvas, rows["stage2_p"], lanes["stage2_p"])
+    # stage 2 capacitors, CY strapped on met1 up to the stage1 lane over the switch row;
+    # met3 would count as bottom plate and would have to keep 1.2 um from the shield
+    switch_low = min(lanes["switch1"]["down"].values())
+    coupled_exit, small_zone, cy_top = small_caps(canvas, rows["stage2_p"], lanes,
+                                                  switch_low - SMALL_GAP)
     small_bounds = (coupled_exit + 0.05, RISERS[1])
+    strap_y = lanes["switch1"]["up"]["stage1"]
+    plate_y = cy_top - 0.6
+    via(canvas, "via2", SMALL_X + SMALL_SIDE + 0.3, plate_y)
+    canvas.hwire("met2", STRAP_X, SMALL_X + SMALL_SIDE + 0.3, plate_y, 0.32)
+    via(canvas, "via1", STRAP_X, plate_y)
+    canvas.vwire("met1", STRAP_X, plate_y, strap_y, 0.3)
+    via(canvas, "via1", STRAP_X, strap_y)
+    rows["switch1"].extra.setdefault(("up", "stage1"), []).append(STRAP_X)
 
     # riser positions: long ones first, each clear of those it overlaps in height
     placed = []
     for net, (x, stops, high) in long_links.items():
         ys = [lanes[name][channel][net] for name, channel in stops] + [high]
         placed.append((net, x, min(ys), max(ys), stops))
-    placed.append(("X_GATE", x_gate, lanes["stage1_p"]["down"]["X_GATE"], gate_y, [("stage1_p", "down")]))
-    pair_top = spans["stage1_p"][1] - LANE_PITCH * (len(plan["stage1_p"][0]) - 1)
-    fixed = [(x_spine, pair_top, y0), (reference_spine, pair_top, y0), (AVSS_SPINE_X, 0, y0),
-             (AVDD_SPINE_X, 0, y0), (coupled_exit, *small_zone)]
+    coupled_stops = KEEP_OUT["coupled"]
+    coupled_ys = [lanes[name][channel]["coupled"] for name, channel in coupled_stops]
+    placed.append(("coupled", coupled_exit, min(coupled_ys), max(coupled_ys), coupled_stops))
+    fixed = [(AVSS_SPINE_X, 0, y0), (AVDD_SPINE_X, 0, y0), (coupled_exit, *small_zone)]
     fixed += [(x, low, high) for net, x, low, high, stops in placed]
+
+    # points along the lanes of stage 2's held input, which the risers that must keep
+    # clear of it treat as taken
+    blocked = []
+    for net, stops in KEEP_OUT.items():
+        for name, channel in stops:
+            xs = [px for px, py in rows[name].points[channel].get(net, [])] + [coupled_exit]
+            y = lanes[name][channel][net]
+            span = max(xs) - min(xs) + 0.4
+            count = int(span / 0.4) + 1
+            blocked += [(net, min(xs) - 0.2 + k * span / (count - 1), y) for k in range(count)]
+
+    # shield risers on every supply lane they cross
+    shields = {"VIN": ("AVSS", small_zone[0], rows_top + X_JOG),
+               "tail_gate": ("AVDD", lanes["long"]["up"]["tail_gate"] - 0.6, step_y)}
+    for victim, (net, low, high) in shields.items():
+        x = SHIELD_X[victim]
+        canvas.vwire("met3", x, low, high, 0.4)
+        for name in plan:
+            for channel in ("up", "down"):
+                y = lanes[name][channel].get(net)
+                if y is not None and low < y < high:
+                    via(canvas, "via2", x, y)
+        fixed.append((x, low, high))
 
     for net, stops in sorted(LINKS, key=lambda link: -len(link[1])):
         ys, points = [], []
@@ -499,7 +575,10 @@ def build(plan):
         bounds = RISERS
         if low < small_zone[1] and small_zone[0] < high:
             bounds = small_bounds
+        wish = min(max(wish, bounds[0]), bounds[1])
         used = [x for x, a, b in fixed if a < high + 0.6 and low - 0.6 < b]
+        if net in KEEP_CLEAR:
+            used += [x for other, x, y in blocked if low < y < high]
         x = free_position(wish, used, bounds, RISER_PITCH)
         fixed.append((x, low, high))
         placed.append((net, x, low, high, stops))
@@ -521,7 +600,7 @@ def build(plan):
 
     # risers, with a via onto every lane they serve
     for net, x, low, high, stops in placed:
-        canvas.vwire("met3", x, low, high, 0.4)
+        canvas.vwire("met3", x, low, high, 0.5 if high - low < 1.0 else 0.4)
         for name, channel in stops:
             if name != "bottom":
                 via(canvas, "via2", x, lanes[name][channel][net])
@@ -529,20 +608,18 @@ def build(plan):
             canvas.rect("met3", x - 0.2, 0.0, x + 0.2, 0.6)
             canvas.label("met3", net, x, 0.3)
 
-    # spines onto their lanes
-    for net, x in spine_stops.items():
-        stack(canvas, x, lanes["stage1_p"]["up"][net], "met2", "met4")
+    # supply spines onto their lanes
     for name in plan:
         for channel in ("up", "down"):
-            for net, x in supply_spines.items():
-                if net in lanes[name][channel]:
-                    stack(canvas, x, lanes[name][channel][net], "met2", "met4")
+            for net, y in lanes[name][channel].items():
+                if net in supply_spines:
+                    stack(canvas, supply_spines[net], y, "met2", "met4")
 
-    # X and X_GATE ports side by side
-    stack(canvas, x_gate, gate_y, "met3", "met4")
-    canvas.rect("met4", x_gate - 0.4, gate_y - 0.4, x_gate + 0.4, gate_y + 0.4)
-    canvas.label("met4", "X_GATE", x_gate, gate_y)
-    canvas.label("met4", "X", x_spine, gate_y)
+    # X and X_GATE ports side by side, the X pad clear of the via at the foot of its riser
+    stack(canvas, X_GATE_X, gate_y, "met2", "met4")
+    stack(canvas, X_RISER_X, gate_y + LANE_PITCH, "met3", "met4")
+    canvas.label("met4", "X_GATE", X_GATE_X, gate_y)
+    canvas.label("met4", "X", X_RISER_X, gate_y + LANE_PITCH)
 
     # open ports, each on a pad of its own at the bottom
     bottom_used = [x for net, x, low, high, stops in placed if low == 0.0]
