@@ -194,14 +194,14 @@ XMN_SINK4  stage2 nbias AVSS AVSS sky130_fd_pr__nfet_01v8 W=0.5 L=2 nf=1 ad=0.14
 * coupled-side device sees VGS < 0 and does not leak the coupled node down
 * toward the trip at ff and 85 C. The shunt turns on only after the series
 * devices are off, since their threshold on the falling edge is higher.
+* There is no dummy on the coupled node. In the drawn cell the middle node's
+* step to AVDD reaches the coupled node through about 0.26 fF of wiring,
+* which returns the charge that the series device leaves there; a dummy on
+* top of it delayed every trip by about a clock and let code 1022 trip
+* after the ramp stopped.
 XMN_AZA    middle az2 coupled AVSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMN_AZB    stage2 az2 middle AVSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMP_AZS    middle az2 AVDD AVDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* az2 dummy on the coupled node
-* half the channel area of the series device, at minimum width; this left
-* the smallest injection spread over the corners
-XMN_AZD    coupled az2_b coupled AVSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.25 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * stage 3, two units of each, 0.5 uA
 XMP_THR1   stage3 stage2 AVDD AVDD sky130_fd_pr__pfet_01v8 W=0.5 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58

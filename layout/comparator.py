@@ -50,7 +50,6 @@ STAGE2_DEVICES = {
     "XMN_AZA":    ("nfet", 0.42, 0.5,  "middle",  "az2",       "coupled"),
     "XMN_AZB":    ("nfet", 0.42, 0.5,  "stage2",  "az2",       "middle"),
     "XMP_AZS":    ("pfet", 0.42, 0.5,  "middle",  "az2",       "AVDD"),
-    "XMN_AZD":    ("nfet", 0.42, 0.25, "coupled", "az2_b",     "coupled"),
     **{f"XMP_THR{i}": ("pfet", 0.5, 0.5, "stage3", "stage2", "AVDD") for i in range(1, 3)},
     **{f"XMN_THR{i}": ("nfet", 0.5, 2.0, "stage3", "nbias", "AVSS") for i in range(1, 3)},
     "XMP_NA":     ("pfet", 1.0,  0.15, "stack",   "comp_en_b", "AVDD"),
@@ -79,10 +78,10 @@ ROWS = [
      [["AVSS"], ["s"], ["VIN"], ["VREF_INIT"], ["VREF_LAST"], ["AVDD"]],
      [["sel_init"], ["hold_ref"], ["sample"], ["sample_b"], ["sel_last_b"]]),
     ("stage2_n",
-     [("n", STAGE2_DEVICES, [("mos", "XMN_AZD"), ("chain", ["XMN_AZA", "XMN_AZB"]), ("chain", SINKS),
+     [("n", STAGE2_DEVICES, [("chain", ["XMN_AZA", "XMN_AZB"]), ("chain", SINKS),
                              ("mos", "XMN_NA"), ("mos", "XMN_NB")])],
      [["AVSS"], ["stage2"], ["stage3"], ["middle"], ["COMP"], ["AVDD"], ["coupled"]],
-     [["nbias"], ["az2"], ["az2_b"], ["stage3"], ["comp_en_b"]]),
+     [["nbias"], ["az2"], ["stage3"], ["comp_en_b"]]),
     ("stage2_p",
      [("p", STAGE2_DEVICES, [("chain", AMPS), ("mos", "XMP_AZS"), ("mos", "XMP_NA"), ("mos", "XMP_NB")])],
      [["AVDD"], ["stage2"], ["stage3"], ["middle"], ["stack"], ["COMP"]],
@@ -136,7 +135,6 @@ LINKS = [
     ("COMP",         [("bottom", None), ("stage2_n", "up"), ("stage2_p", "up")]),
     ("comp_en_b",    [("bottom", None), ("stage2_n", "down"), ("stage2_p", "down")]),
     ("az2",          [("bottom", None), ("stage2_n", "down"), ("stage2_p", "down")]),
-    ("az2_b",        [("bottom", None), ("stage2_n", "down")]),
     ("az1",          [("bottom", None), ("switch1", "down")]),
     ("az1_b",        [("bottom", None), ("switch1", "down")]),
     ("sample",       [("bottom", None), ("input", "down")]),
@@ -147,7 +145,7 @@ LINKS = [
 ]
 
 # ports that the schematic leaves open, each with a pad of its own at the bottom
-OPEN_PORTS = ["hold_ref_b", "sel_init_b", "sel_last", "comp_en"]
+OPEN_PORTS = ["hold_ref_b", "sel_init_b", "sel_last", "az2_b", "comp_en"]
 
 PORTS = ["VIN", "VREF_INIT", "VREF_LAST", "RAMP", "COMP", "X", "X_GATE", "sample", "sample_b",
          "hold_ref", "hold_ref_b", "sel_init", "sel_init_b", "sel_last", "sel_last_b", "az1", "az1_b",
