@@ -18,7 +18,10 @@ design runs in plain ngspice that are not part of the repository (OA1 in
 1.x and 2.x), so they will not be reproduced by a bench here. The figures of
 3.1 come from copies of benches/ramp.sp run with an ideal stand-in for OA1
 before OA1 was built, and those of 10.2 from
-``signoff sim`` of the comparator_block bench.
+``signoff sim`` of the comparator_block bench. The figures of section 12
+come from ``signoff sim`` of the model and comparator_block benches on the
+extracted comparator at the state each note describes, and from copies of
+the model's trip-delay deck on edited copies of that extracted netlist.
 
 1. Device models
 ================
@@ -389,3 +392,55 @@ before OA1 was built, and those of 10.2 from
    reset set's clear is a data path from two flops to asynchronous pins,
    and its recovery and removal checks are timed at both corners; the
    figure script fails if they are missing.
+
+12. Drawn comparator
+====================
+
+12.1 Phase lines beside stage 1
+   The first drawing ran the phase lines in lanes next to stage 1's nets.
+   The tail-gate line, which the 0.3 to 0.9 MOhm filter holds on 1 pF,
+   took 3.75 fF from COMP and 1.99 fF from az2_b. az2_b rises nine clocks
+   before the ramp starts, so the tail current was still settling over the
+   first counts, and a trip kicked the tail gate again. az1 and az1_b reached
+   X_GATE with 1.13 and 0.49 fF but the held reference with 0.50 and 0.47 fF.
+   The model gave INL -2.29 and DNL -1.07 LSB at tt, with the trip delay
+   falling from 3.7 clocks at mid-scale to 1.3 at code 1, and the
+   comparator_block bench stopped because code 1 tripped before its crossing.
+   Stage 1 now sits above stage 2 with every az1 switch in one row at its
+   foot, an AVSS lane between that row and stage 2, the tail-gate line only
+   beside its filter units, and X and the reference taken up on separate
+   risers at the two margins. Every coupling from a switching net into the
+   tail gate, X_GATE, X, the reference and the mirror is now under 0.1 fF.
+
+12.2 Stage 1's output wiring
+   The drawn stage 1 output carried 34 fF of wiring, and 24 fF after the
+   redraw of 12.1. With the schematic's load its extracted pole sat at
+   1.07 MHz, against 1.43 MHz on the schematic. The gate-capacitor
+   load went from W=1.5 L=1.5 and W=2 L=1.5 to W=0.7 L=0.7 and W=0.7 L=0.9,
+   which puts the extracted pole back at 1.43 MHz, measured with the model's
+   stage-1 noise deck.
+
+12.3 The az2 dummy on the drawn cell
+   With stage 1 shielded, every trip still came about a clock later than on
+   the schematic (4.3 clocks at tt), and code 1022, whose crossing lies 1.5
+   counts before the ramp stops, tripped only after it had stopped. DNL was
+   -0.96 LSB at tt and -1.61 at slow_cold, INL 1.77 at slow_cold. Removing
+   single couplings from the extracted netlist showed the largest share in
+   0.26 fF from az2's middle node to the coupled node: the middle node steps
+   0.9 V to AVDD when az2 opens, which leaves the coupled node a few mV high,
+   and that input of stage 2 has no loop after az2 opens. The schematic's
+   dummy on the coupled node added charge of the same sign. A dummy of the
+   shortest length (L=0.15) still gave DNL -0.73 LSB at slow_cold. Without
+   the dummy the model gives INL -0.45, -0.46 and -0.40 LSB and DNL -0.24,
+   -0.19 and -0.23 LSB at tt, slow_cold and fast_hot, with trip delays of 3.2
+   to 3.4 clocks. The dummy is removed, and putting it back is the channel's
+   circuit fault (circuit_comparator_az2_dummy.patch, caught by dnl).
+
+12.4 The stage-1 load fault no longer moved a row
+   Leaving out stage 1's gate-capacitor load was the channel's circuit
+   fault, caught by DNL. With the load sized for the drawn wiring (12.2) it
+   is about 8 fF, and without it the model gives INL -0.36 to -0.41 and DNL
+   -0.17 to -0.20 LSB, inside both rows at every corner. Cutting the tail
+   filter to one unit did not fail a row either (noise 0.469 LSB at fast_hot
+   against 0.5). The fault is now the az2 dummy of 12.3.
+

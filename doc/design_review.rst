@@ -19,7 +19,7 @@ its failing case, its severity, the fix and the test or run that covers it.
 The model and the flow, built last, found M1 to M5. The plan for the drawn
 comparator and for a bank of eight columns on one ramp was read by one more
 review, given the specification, the plan, the netlists and the datasheet,
-which found B1 to B5.
+which found B1 to B5. Drawing the comparator found D1 to D3.
 "Not yet built" marks a cover that comes with a later part. Figures of R1 to
 S2 come from the ``signoff run`` of the first landing on the schematic,
 whose slow_cold and fast_hot runs were at 1.8 V (F4), except the OA1
@@ -153,8 +153,8 @@ Figures of F1 to F9 name their runs.
        samples it
      - minor
      - make target with mismatch samples of whole conversions
-     - ``make mismatch``, doc/mismatch.rst (DC code error 1 to 5 LSB over
-       five samples at tt)
+     - ``make gain-spread``, doc/mismatch.rst (20 seeds at tt on the
+       extracted ramp_core and comparator)
    * - m12
      - the model's transistor comparison was not in the CPU budget
      - minor
@@ -285,7 +285,9 @@ Figures of F1 to F9 name their runs.
      - the model's comparator noise run leaves stage 2 off stage 1's output
        (about 19 fF), so it reads the comparator term about 12 % high
      - minor
-     - none: the estimate errs high
+     - mended with the drawn comparator: the noise run now holds the whole
+       cell with stage 2 as the load (0.168 against 0.155 LSB at tt on the
+       schematic)
      - noise row
    * - M5
      - the model takes the comparator lag from a comparator on a copy of the
@@ -348,3 +350,28 @@ Figures of F1 to F9 name their runs.
        1 to 3 LSB below it in the other
      - bank_crosstalk of the bank bench (not yet built: the bank comes
        next)
+   * - D1
+     - the first drawn comparator ran phase lines beside stage 1: 3.75 fF
+       from COMP and 1.99 fF from az2_b into the filtered tail gate, and
+       az1 into X_GATE unlike the held reference; the model gave INL -2.29
+       and DNL -1.07 LSB at tt and code 1 tripped before its crossing
+     - serious
+     - stage 1 redrawn above stage 2 behind an AVSS lane, the tail gate only
+       beside its filter, every switching coupling into stage 1's high
+       impedance nets under 0.1 fF (design notes 12.1)
+     - inl and dnl rows on the extracted comparator; comparator_block
+   * - D2
+     - the drawn stage 1 output carries 24 fF of wiring, which moved its
+       pole from 1.43 to 1.07 MHz with the schematic's load
+     - minor
+     - gate-capacitor load resized for the drawn wiring (design notes 12.2)
+     - noise row (noise_comparator_lsb); lag figures of the model bench
+   * - D3
+     - with the schematic's az2 dummy, the drawn middle-node coupling into
+       stage 2's input delays every trip by about a clock, and code 1022
+       trips after the ramp stops: DNL -0.96 LSB at tt and -1.61 at
+       slow_cold
+     - serious
+     - az2 dummy removed from the drawn cell (design notes 12.3)
+     - dnl row at every corner; circuit_comparator_az2_dummy.patch
+
