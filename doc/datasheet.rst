@@ -30,6 +30,11 @@ logic captures the first synchronised trip count k and gives CODE = k - LAT,
 clipped to 0 to 1023. In test mode the input switch converts VREF_INIT and
 VREF_LAST in turn, so a tester checks each part's ramp from two codes.
 
+Both analog blocks that a column readout needs are drawn. The ramp core is
+one block shared by the columns, and the comparator is one cell 25 um wide,
+so that comparator columns abut at that pitch. Every channel figure below
+comes from their extracted netlists.
+
 2. Block diagram
 ================
 
@@ -147,8 +152,8 @@ reads 0, and a comparator that trips at once reads 0 in both test codes.
 Each block is one SPICE subcircuit in cells/. The table gives the blocks
 with their supply current at tt. Bias, OA1, OA2 and the sink carry their
 design currents; the comparator's is the mean over a period from one
-``signoff sim`` of the comparator_block bench at tt on the schematic, run on
-this tree (3.86 uA).
+``signoff sim`` of the comparator_block bench at tt on the extracted
+comparator (3.86 uA).
 
 =================  =========================================================  ==========
 Block              Contents                                                   AVDD (uA)
@@ -166,9 +171,10 @@ oa2                five-transistor follower, 2.5 uA tail, lvt PMOS pair       2.
 ramp_core          the blocks above, CR 24, Cf 4 and Cg 93 units of
                    cap_mim_m3_1 10 x 10 um, drawn as one layout
 comparator         input switch, C1 = C2 = 5 units, stage 1 (3 uA tail,       3.9
-                   lvt pair W=48 L=1, degenerated mirror, 1.2 MHz load,
-                   sampled reference), AC-coupled stage 2, threshold
-                   stage, gated output NOR
+                   lvt pair W=48 L=1, degenerated mirror, 1.4 MHz output
+                   pole with the drawn wiring, sampled reference),
+                   AC-coupled stage 2 with an az2 T-switch, threshold
+                   stage, gated output NOR, drawn as one 25 um cell
 phase_driver       inverter pair giving each switch phase and its             DVDD
                    complement
 adc_ctrl.sv        conversion FSM, 11-bit counter, synchronisers, test        DVDD
@@ -190,19 +196,81 @@ um2 sink in a ring of its own. The figure is drawn by layout/plot_layout.py.
 
 .. image:: ramp_core_layout.png
 
+5.2 Layout of the comparator
+----------------------------
+
+The comparator is drawn by layout/comparator.py (``make layout``) as one
+leaf cell of 25.0 x 265.8 um (6,645 um2), so that columns abut at a 25 um
+pitch. The drawing code that both layouts use sits in layout/drawing.py.
+The table gives the floorplan from the top of the cell down.
+
+=====================  ======================================================
+Part                   Contents
+=====================  ======================================================
+capacitor columns      C1 and C2 in one column of 10 x 10 um units in the
+                       order A B B A A B B A A B with a dummy at each end
+                       (centroids 2.5 um apart); CREF (10 units) and the
+                       tail filter (5 units) in the column beside them
+interface              RAMP and AVSS tracks across the cell; X and X_GATE
+                       labelled side by side on met4
+stage 1                tail units and the three W=0.5 L=20 devices beside the
+                       filter, the input pair as ABBAABBA between end
+                       dummies, the mirror and load, and every az1 switch in
+                       one row at its foot
+stage 2                stage 2, the threshold stage and the output gate,
+                       below an AVSS lane
+input switch           sample, hold_ref and the test selects
+ports                  phase lines and COMP on pads at the bottom edge, VIN
+                       at the top
+=====================  ======================================================
+
+X runs as a met4 spine over the C1 and C2 top plates with no other net
+beside it, and S and RAMP reach the bottom plates from opposite sides of the
+column, so RAMP and S reach X only through C2 and C1. The nets that a bank
+shares (RAMP, VREF_INIT, VREF_LAST, pbias, nbias, vcmp, AVDD and AVSS) run
+from edge to edge, and every other shape keeps half its layer's spacing
+from the side edges. Stage 1's high-impedance nets (the tail gate, X_GATE,
+X, the held reference and the mirror) see under 0.1 fF from any switching
+net (design notes 12.1). Stage 1's input gate (X_GATE) and the switch side
+of X (X) are separate ports that the level above joins, so the auto-zero
+loop can be broken there on the extracted netlist.
+
+The ``signoff run`` of signoff/comparator.toml in the run of 6.1 gave zero
+DRC errors in KLayout's deck and Magic's full rules, an LVS match (66
+devices after merging, 26 ports) and 578 fF of wiring capacitance in all.
+The extracted wiring of the sensitive nets, at tt, is given below.
+
+=========  ==========  ========================================================
+Net        Total (fF)  Largest parts (fF)
+=========  ==========  ========================================================
+X          53.7        AVSS 19.7, RAMP 13.9, S 13.9, AVDD 1.9, stage 1 output 1.2
+X_GATE     11.2        stage 1's own nets and the supplies
+RAMP       55.5        AVSS, X 13.9, S
+S          71.5        AVSS, X 13.9, RAMP
+reference  53.2        AVSS, AVDD, vcmp
+=========  ==========  ========================================================
+
+X couples to RAMP and to S by nearly the same amount (13.93 and 13.87 fF),
+so the fringe of the spine adds about 1.4 % to C1 and C2 alike. The figure
+is drawn by layout/plot_layout.py.
+
+.. image:: comparator_layout.png
+
 6. Characteristics
 ==================
 
 6.1 Specification rows
 ----------------------
 
-The figures below come from the ``signoff run`` of signoff/adc_channel.toml
-and signoff/ramp_core.toml inside one .ci/run of commit dba62e2 on a fresh
-clone, on 2026-12-22. ramp_core is simulated from its extracted layout in
-every bench that uses it. The bias, the comparator and the phase drivers are
-schematics with estimated wire loads, and the stability and noise benches
-simulate the schematics of OA1, OA2, the sink and the comparator's first
-stage. The last column names the source of each figure. Mismatch figures
+The figures below come from the ``signoff run`` of signoff/adc_channel.toml,
+signoff/ramp_core.toml and signoff/comparator.toml inside the .ci/run named
+in the README. ramp_core and the comparator are simulated from their
+extracted layouts in every bench that uses them. The bias and the phase
+drivers are schematics with estimated wire loads, which is what signoff's
+words 'on the schematic' refer to. The OA1 and OA2 stability benches and the
+sink and OA2 noise runs simulate the schematics of those blocks with the
+extracted wiring of the drawn blocks as loads. The last column names the
+source of each figure. Mismatch figures
 give the range of 10 fixed-seed samples. The ideal code of an input is
 floor((VIN - VREF_INIT) / LSB) with LSB = 1 V / 1024, and the five DC inputs
 sit mid-code at codes 51, 300, 512, 750 and 972.
@@ -214,21 +282,23 @@ Ramp end error (mV)            -10 to 10       -0.34 to 0.82  -0.31 to 0.92  0.4
 Ramp end error, stretch (mV)   -4 to 4         -0.34 to 0.82  -0.31 to 0.92  0.42 to 1.40   extracted, mismatch
 Adaptation in 16 ramps (mV)    at most 2       below 0.001    below 0.001    0.001          extracted
 Loop factor                    0.5 to 1.5      0.947          1.163          0.802          extracted
-DC code error (LSB)            3 (tt), 12      1              1              1              extracted core, schematics
-Codes of the DC inputs                         52 301 513     51 301 513     52 301 513     extracted core, schematics
-                                               751 972        751 973        750 972
-Test code, VREF_INIT           0 to 12         0              0              0              extracted core, schematics
-Test code, VREF_LAST           1011 to 1023    1023           1023           1023           extracted core, schematics
-Analog power (uW)              at most 30      27.4           23.3           31.0           extracted core, schematics
+DC code error (LSB)            3 (tt), 12      0              1              1              both blocks extracted
+Codes of the DC inputs                         51 300 512     51 300 512     51 300 512     both blocks extracted
+                                               750 972        750 973        749 971
+Test code, VREF_INIT           0 to 12         0              0              0              both blocks extracted
+Test code, VREF_LAST           1011 to 1023    1023           1023           1023           both blocks extracted
+Analog power (uW)              at most 30      27.4           23.3           31.0           both blocks extracted
                                (tt)
-OA1 phase margin (deg)         at least 60     72.5           69.6           67.3           schematic, extracted loads
-OA2 phase margin (deg)         at least 60     69.4           70.9           68.1           schematic
-Comparator stage 1 margin      at least 60     92.4           93.2           92.4           schematic
+OA1 phase margin (deg)         at least 60     72.3           69.7           66.9           schematic, extracted loads
+OA2 phase margin (deg)         at least 60     70.0           71.4           68.8           schematic, extracted loads
+Comparator stage 1 margin      at least 60     89.6           90.6           89.3           extracted comparator
 (deg)
-INL (LSB)                      at most 1.5     -0.58          -0.53          -0.27          model
-DNL (LSB)                      at most 0.5     -0.37          -0.27          -0.14          model
-Noise at mid-scale (LSB rms)   at most 0.5     0.39           0.37           0.42           model, estimate
-Model against transistors      at most 2       0                                            model and extracted core
+Comparator width (um)          at most 25,     25.0                                         drawn comparator
+                               stretch
+INL (LSB)                      at most 1.5     0.45 (-)       0.46 (-)       0.40 (-)       model, both extracted
+DNL (LSB)                      at most 0.5     0.24 (-)       0.19 (-)       0.23 (-)       model, both extracted
+Noise at mid-scale (LSB rms)   at most 0.5     0.39           0.37           0.45           model, estimate
+Model against transistors      at most 2       1                                            model and both blocks
 (LSB)
 Logic bench failures           0               0                                            RTL
 Unknown outputs after reset    0               0                                            RTL
@@ -237,10 +307,22 @@ Setup slack (ns)               at least 0      8.49                             
 Hold slack (ns)                at least 0      0.195                                        flow, slow and fast
 =============================  ==============  =============  =============  =============  ==========================
 
+INL and DNL are the largest magnitudes over all codes, which the rows
+bound, and (-) marks a worst value that is negative. The comparator stage 1
+margin appears twice with the same figures: as comparator_stability in the
+channel (bench comparator_az) and as comparator_stability_extracted of the
+comparator's own configuration (bench comparator_loop), both on the same
+deck, which breaks the loop between X and X_GATE with double injection.
 Power at fast_hot is printed by the same bench but has no limit there. The
 drawn core has zero DRC errors in KLayout's deck and in Magic's full rules
 and matches its schematic in LVS (199 devices, 24 ports). Its wiring
-capacitance is 2245 fF and its area 101,900 um2.
+capacitance is 2245 fF and its area 101,900 um2. The drawn comparator is
+described in 5.2.
+
+With the drawn comparator the mid-code inputs read their ideal code at tt
+(one code high before, with the schematic comparator), and the held ramp
+end spreads by at most 0.05 mV over the DC conversions (6.2), so a trip
+does not disturb the end that the loop holds.
 
 6.2 Ramp
 --------
@@ -262,7 +344,7 @@ Worst step between counts less 1 LSB           -0.97    -1.08      -1.10
 RAMP undershoot at the reset (mV)              0.21     0.18       13.4
 Sink gate overshoot after the first P step     14.2     15.1       6.5
 (mV)
-Held-end spread over the DC conversions (mV)   0.04     0.05       0.035
+Held-end spread over the DC conversions (mV)   0.042    0.050      0.028
 =============================================  =======  =========  ========
 
 Count 0 is the held start level, which sits above the running line by the
@@ -292,7 +374,7 @@ signoff's run of the same deck, whose model set-up differs.
 
 INL and DNL come from the model (model/), which builds the ramp from the
 extracted core's settled ramp at the corner and the comparator's trip lag
-per code from the schematic comparator on a copy of that ramp. A code edge
+per code from the extracted comparator on a copy of that ramp. A code edge
 c lies where the ramp stood at count c + LAT - 2 less the lag at that code.
 INL and DNL are taken over all 1023 edges against the line through the
 first and last edge. The lag near both ends (codes 1 to 20 and 1003 to
@@ -302,35 +384,37 @@ from the model bench of the run in 6.1.
 ==================================  =======  =========  ========
 Lag (clocks)                        tt       slow_cold  fast_hot
 ==================================  =======  =========  ========
-Largest over codes 1 to 20          3.94     3.46       4.36
-Code 512                            3.83     3.38       4.09
-Largest over codes 1003 to 1022     3.70     3.62       3.83
-Spread over all measured codes      0.56     0.80       0.61
+Largest over codes 1 to 20          3.39     3.17       3.40
+Code 512                            3.39     3.17       3.35
+Largest over codes 1003 to 1022     3.40     3.34       3.32
+Spread over all measured codes      0.52     0.74       0.40
 ==================================  =======  =========  ========
 
-The lag rises by about half a clock over the first 12 codes, which puts
-the largest INL near code 12 at tt and slow_cold. The figure shows the
-transfer, INL and DNL at tt, the corner of the largest INL, from
-``make model-records``.
+The drawn comparator trips about half a clock sooner than the schematic
+comparator of the previous landing, because stage 2's input is no longer
+held back by an az2 dummy (design notes 12.3). The figure shows the
+transfer, INL and DNL at slow_cold, the corner of the largest INL, from
+``make model-records`` on this tree (the same figures as 6.1), drawn by
+doc/model_plots.py.
 
 .. image:: model_linearity.png
 
 At tt the model was compared with the clock-free transistor channel
-(extracted core, schematic bias and comparator, phases from PWL sources, G
+(extracted core and comparator, schematic bias, phases from PWL sources, G
 started at the settled gate voltage) on nine mid-code inputs. The codes are
 those of the second ramp after release.
 
 =========  ====  ====  ====  ====  ====  ====  ====  ====  ====
 Ideal      4     12    51    300   512   750   972   1010  1019
-Model      5     13    52    301   513   751   973   1011  1020
-Channel    5     13    52    301   513   751   973   1011  1020
+Model      4     12    51    300   513   751   972   1010  1019
+Channel    4     12    51    300   512   750   972   1010  1019
 =========  ====  ====  ====  ====  ====  ====  ====  ====  ====
 
 A longer check at tt (``make linearity``, linearity.rst) converted 33
-inputs from code 1 to 1022 both ways: the model's codes equal the
-channel's at every input, and the channel's codes lie within one code of
-the ideal. The model bench at every corner is recorded in
-model_records.rst.
+inputs from code 1 to 1022 both ways on this tree: the channel's codes
+equal the ideal codes at every input, and the model's lie within one code
+of the channel's (one high from code 353 to 865). The model bench at every
+corner is recorded in model_records.rst.
 
 6.4 Noise
 ---------
@@ -353,17 +437,19 @@ Sink, flicker and shot (noise_sink_lsb)          0.216    0.221      0.219
 OA2 sampled on Q (noise_oa2_sampled_lsb)         0.055    0.055      0.055
 q_track kT/C on Cf (noise_ktc_cf_lsb)            0.036    0.038      0.037
 q_share kT/C on Cg (noise_ktc_cg_lsb)            0.036    0.038      0.037
-OA1 (noise_oa1_lsb)                              0.180    0.150      0.206
-Comparator stage 1 (noise_comparator_lsb)        0.160    0.140      0.178
-X at auto-zero (noise_ktc_x_lsb)                 0.095    0.079      0.112
-C1 at input sampling (noise_ktc_c1_lsb)          0.065    0.054      0.076
-Reference hold of stage 1 (noise_ktc_ref_lsb)    0.099    0.081      0.116
-Root sum of squares (noise_lsb)                  0.391    0.367      0.421
+OA1 (noise_oa1_lsb)                              0.170    0.144      0.216
+Comparator stage 1 (noise_comparator_lsb)        0.162    0.145      0.210
+X at auto-zero (noise_ktc_x_lsb)                 0.098    0.081      0.118
+C1 at input sampling (noise_ktc_c1_lsb)          0.065    0.053      0.075
+Reference hold of stage 1 (noise_ktc_ref_lsb)    0.106    0.088      0.131
+Root sum of squares (noise_lsb)                  0.389    0.369      0.445
 ===============================================  =======  =========  ========
 
-The comparator's noise run leaves stage 2 off stage 1's output, which reads
-its term about 12 % high. The res_high_po resistor gives 1.00 times 4kTR in
-``.noise`` at every corner. The figure draws the same terms.
+The comparator's noise run holds the whole extracted comparator with
+stage 2 as the load of stage 1. The res_high_po resistor gives 1.00 times
+4kTR in ``.noise`` at every corner. fast_hot is the corner of the largest
+total, 0.445 LSB (0.421 LSB with the schematic comparator). The figure
+draws the same terms from ``make model-records`` on this tree.
 
 .. image:: noise_budget.png
 
@@ -388,44 +474,71 @@ failures too.
 =====================  ================  ===================================================
 Record                 Target            Result
 =====================  ================  ===================================================
-crossings.rst          make crossings    every short bench meets its row at six crossings;
-                                         VPRESET sits 27.3 mV below the lowest settled
-                                         gate voltage (sf, 1.62 V, 85 C)
-mismatch.rst           make mismatch     five samples of whole conversions at tt, DC code
-                                         error 1 to 5 LSB; run before the comparator's
-                                         first stage was redrawn and LAT set to 6, and
-                                         not rerun
+crossings.rst          make crossings    every short bench meets its row at six crossings,
+                                         comparator_az and comparator_block on the
+                                         extracted comparator; VPRESET sits 27.3 mV below
+                                         the lowest settled gate voltage (sf, 1.62 V, 85 C)
+mismatch.rst           make gain-spread  20 mismatch seeds of the clock-free channel at
+                                         tt, both blocks extracted: the column gain
+                                         spread of 7.1
 model_records.rst      make              the model at every corner with all 1023 code
-                       model-records     edges; the same figures as 6.3 and 6.4
-linearity.rst          make linearity    33 inputs at tt, model equal to the channel,
-                                         channel within one code of ideal
+                       model-records     edges
+linearity.rst          make linearity    33 inputs at tt on the clock-free channel, equal to
+                                         ideal; model within one code of it
 =====================  ================  ===================================================
 
-The comparator block bench at the crossings gave trip delays of 2.6 to 4.3
-clocks with a spread over codes of 0.55 to 1.32 clocks, the largest at sf,
-1.62 V and 85 C. The model was not run at the crossings.
+The comparator block bench at the crossings, on the extracted comparator,
+gave trip delays of 2.0 to 3.7 clocks with a spread over codes of 0.68 to
+1.53 clocks, the largest at sf, 1.62 V and 85 C. The model was not run at
+the crossings.
+
+7.1 Gain spread of columns
+--------------------------
+
+C1 and C2 set each column's gain, and no loop corrects their ratio. The
+gain-spread record ran the clock-free channel (extracted ramp_core and
+comparator, schematic bias, the channel's phase drivers fed with the
+phases of rtl/adc_ctrl.sv) over signoff's 20 fixed mismatch seeds at tt.
+Each seed adapts from VPRESET over 16 ramps of a 1.35 V input (ideal code
+972) and then converts VREF_INIT and VREF_LAST in test mode. The table gives
+the spread of the codes over the seeds.
+
+===================  =====  =======  =====  =====
+Code                 Ideal  Mean     Sigma  Worst
+===================  =====  =======  =====  =====
+1.35 V input         972    972.15   1.95   968
+Test code VREF_INIT  0      0.00     0.00   0
+Test code VREF_LAST  1023   1022.45  1.15   1019
+===================  =====  =======  =====  =====
+
+Of the 1.93 LSB sigma of the 1.35 V trip, 0.80 LSB follows the seed's
+ramp end and 1.73 LSB remains, mostly C1/C2 mismatch, near the 1.7 LSB
+that 0.18 % at one sigma gives at code 972. Every seed meets the test code
+rows (worst 1019 against 1011).
 
 8. Verification status
 ======================
 
 Every row of the specification has its bench, and every row is met at
-every corner in the run of 6.1, the stretch row included. Both
-configurations gave SIGNOFF PASS there. Four planted
-faults are patches that ``signoff run`` applies to a copy of the project,
-and each is caught by the row named below.
+every corner in the run of 6.1, the stretch rows included. The three
+configurations gave SIGNOFF PASS there. Five planted faults are patches that
+``signoff run`` applies to a copy of the project, and each is caught by the
+check named below.
 
-=================================  ================================================  ==================
-Fault                              Slip                                              Caught by
-=================================  ================================================  ==================
-circuit_oa1_miller.patch           OA1's Miller capacitor returned to n1, past Rz    oa1_stability
-circuit_comparator_load.patch      stage 1's gate-capacitor load left out            dnl (model)
-layout_missing_via.patch           one Cg unit drawn without its via3                LVS (ramp_core)
-logic_share_overlap.patch          q_share opens on p_ref's edge (count 1107)        logic_bench
-=================================  ================================================  ==================
+=======================================  ================================================  ==================
+Fault                                    Slip                                              Caught by
+=======================================  ================================================  ==================
+circuit_oa1_miller.patch                 OA1's Miller capacitor returned to n1, past Rz    oa1_stability
+circuit_comparator_az2_dummy.patch       the customary az2 dummy put back on stage 2's     dnl (model)
+                                         input, in netlist and layout
+layout_missing_via.patch                 one Cg unit drawn without its via3                LVS (ramp_core)
+layout_comparator_dummy_on_x.patch       the bottom C1/C2 dummy drawn with its top         LVS (comparator)
+                                         plate on X
+logic_share_overlap.patch                q_share opens on p_ref's edge (count 1107)        logic_bench
+=======================================  ================================================  ==================
 
 Two items stay open in signoff/pending. The ramp is not within 0.1 LSB of
 its line at count 1 at slow_cold (-0.16 LSB) and fast_hot (-0.22 LSB) on
 the extracted core after the attempts of the design notes, section 10.1;
-the model carries that start into its DNL. .ci/run takes longer than its
-30-minute aim, because each adc run takes about 47 CPU-minutes with the
-extracted core.
+the model carries that start into its DNL. The bank of eight comparator
+columns on one ramp, whose rows are locked, is not built yet.

@@ -393,6 +393,14 @@ the model's trip-delay deck on edited copies of that extracted netlist.
    and its recovery and removal checks are timed at both corners; the
    figure script fails if they are missing.
 
+11.4 Signed INL and DNL read as met
+   The model printed the worst INL and DNL with their sign, and the rows
+   hold the largest magnitude by a maximum alone. The model's figures are
+   listed as printed in the configuration, so a negative figure was not
+   refused: with the az2 dummy on the drawn comparator (12.3) the fault run
+   gave DNL -1.61 LSB at slow_cold, and the row read as met. inl_lsb and
+   dnl_lsb are now magnitudes, with the signed values printed beside them.
+
 12. Drawn comparator
 ====================
 

@@ -350,6 +350,17 @@ Figures of F1 to F9 name their runs.
        1 to 3 LSB below it in the other
      - bank_crosstalk of the bank bench (not yet built: the bank comes
        next)
+   * - M6
+     - the model printed INL and DNL with their sign while the rows bound
+       the largest magnitude by a maximum alone, so a DNL of -1.61 LSB (the
+       az2 dummy on the drawn comparator, slow_cold) read as met
+     - serious
+     - inl_lsb and dnl_lsb are now magnitudes, and the signed worst values
+       are printed beside them as inl_signed_lsb and dnl_signed_lsb; the
+       previous model record (INL -0.58, DNL -0.37 LSB at tt, its worst
+       corner) lay within both limits in magnitude too
+     - tests/test_model.py (magnitudes in both orders); the az2 dummy fault,
+       caught by dnl
    * - D1
      - the first drawn comparator ran phase lines beside stage 1: 3.75 fF
        from COMP and 1.99 fF from az2_b into the filtered tail gate, and

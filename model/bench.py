@@ -139,7 +139,7 @@ def figures(c: dict, corner: ch.Corner, lat: int) -> tuple[dict, eq.Channel]:
     a = eq.loop_factor(ramp.span, spectra["sink_gm_over_i"], c["cf"], c["cg"])
     lag = eq.Comparator(np.array(list(c["lag"])), np.array(list(c["lag"].values())))
     channel = eq.Channel(ramp, lag, lat)
-    inl, dnl = eq.linearity(channel.transitions())
+    linearity = eq.linearity_figures(channel.transitions())
 
     gain = comp["gain"]
     shape = lambda f: np.interp(f, comp["frequency"], gain) ** 2 / gain[0] ** 2   # noqa: E731
@@ -151,11 +151,7 @@ def figures(c: dict, corner: ch.Corner, lat: int) -> tuple[dict, eq.Channel]:
         comparator_frequency=comp["frequency"],
         comparator_psd=comp["input_psd"], comparator_shape=shape))
 
-    out = {
-        "inl_lsb": eq.worst(inl),
-        "dnl_lsb": eq.worst(dnl),
-        "noise_lsb": terms.total,
-    }
+    out = {**linearity, "noise_lsb": terms.total}
     out.update({f"noise_{name}_lsb": value for name, value in terms.terms.items()})
     out.update({
         "lag_low_clk": max(c["lag"][k] for k in LAG_LOW),

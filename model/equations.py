@@ -204,6 +204,17 @@ def worst(values) -> float:
     return float(values[np.argmax(np.abs(values))])
 
 
+def linearity_figures(levels: np.ndarray) -> dict[str, float]:
+    """Largest INL and DNL magnitudes, which the rows bound, and their signed worst."""
+    inl, dnl = linearity(levels)
+    return {
+        "inl_lsb": abs(worst(inl)),
+        "dnl_lsb": abs(worst(dnl)),
+        "inl_signed_lsb": worst(inl),
+        "dnl_signed_lsb": worst(dnl),
+    }
+
+
 # ----------------------------------------------------------------------------
 # Noise, input-referred at mid-scale
 # ----------------------------------------------------------------------------

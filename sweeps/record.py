@@ -435,7 +435,7 @@ def gain_spread(samples=20, config="sweeps/gain_spread.toml", output="doc/mismat
 # ----------------------------------------------------------------------------
 
 MODEL_CORNERS = ["tt", "slow_cold", "fast_hot"]
-MODEL_FIGURES = ["inl_lsb", "dnl_lsb", "noise_lsb", "noise_oa2_lsb", "noise_sink_lsb",
+MODEL_FIGURES = ["inl_lsb", "dnl_lsb", "inl_signed_lsb", "dnl_signed_lsb", "noise_lsb", "noise_oa2_lsb", "noise_sink_lsb",
                  "noise_oa2_sampled_lsb", "noise_ktc_cf_lsb", "noise_ktc_cg_lsb", "noise_oa1_lsb",
                  "noise_comparator_lsb", "noise_ktc_x_lsb", "noise_ktc_c1_lsb", "noise_ktc_ref_lsb",
                  "lag_low_clk",
@@ -487,9 +487,10 @@ def model(config="signoff/adc_channel.toml", output="doc/model_records.rst", cor
         "The model bench was run once at each corner with ``signoff sim",
         "signoff/adc_channel.toml model --corner CORNER``. Its parameters come from",
         "the block simulations of that run: the extracted ramp_core's settled ramp,",
-        "the schematic sink, OA2 and OA1 in .noise, and the schematic comparator's",
+        "the schematic sink, OA2 and OA1 in .noise, and the extracted comparator's",
         "trip lag and .noise. INL and DNL are taken over all 1023 code edges",
-        "against the line through the first and last edge. The noise is an",
+        "against the line through the first and last edge, and inl_lsb and",
+        "dnl_lsb are their largest magnitudes. The noise is an",
         "estimate from .noise and kT/C, since ngspice has no periodic noise",
         "analysis. code_match_lsb is printed at tt only.",
         "",
@@ -533,7 +534,7 @@ def linearity(config="sweeps/linearity.toml", output="doc/linearity.rst", run=Tr
         "``signoff sim sweeps/linearity.toml linearity --corner tt`` characterised",
         "the blocks as the model bench does, then converted 33 mid-code DC inputs",
         "from code 1 to 1022 on the clock-free transistor channel (extracted",
-        "ramp_core, schematic bias and comparator, phases from PWL sources, one",
+        "ramp_core and comparator, schematic bias, phases from PWL sources, one",
         "input a run) and with the model. The transistor code is that of the",
         "second ramp after release, read as the logic reads the trip.",
         "",

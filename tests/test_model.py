@@ -71,6 +71,30 @@ def test_extra_lag_at_low_end_gives_dnl():
     assert dnl[-1] == pytest.approx(-0.5, abs=0.01)
 
 
+def test_linearity_figures_are_magnitudes_in_both_orders():
+    # a late first edge narrows code 1 by half an LSB: DNL -0.5 at code 1,
+    # and the same at the top end with the other sign of the first difference
+    low = eq.linearity_figures(channel(lag_codes=(1, 2, 1022), lags=(3.0, 3.5, 3.5)).transitions())
+    assert low["dnl_signed_lsb"] == pytest.approx(-0.5, abs=0.01)
+    assert low["dnl_lsb"] == pytest.approx(0.5, abs=0.01)
+    high = eq.linearity_figures(channel(lag_codes=(1, 1022, 1023), lags=(3.0, 3.0, 3.5)).transitions())
+    assert high["dnl_signed_lsb"] == pytest.approx(-0.5, abs=0.01)
+    assert high["dnl_lsb"] == pytest.approx(0.5, abs=0.01)
+    wide = eq.linearity_figures(channel(lag_codes=(1, 2, 1022), lags=(3.5, 3.0, 3.0)).transitions())
+    assert wide["dnl_signed_lsb"] == pytest.approx(0.5, abs=0.01)
+    assert wide["dnl_lsb"] == pytest.approx(0.5, abs=0.01)
+    for figures in (low, high, wide):
+        assert figures["inl_lsb"] == pytest.approx(abs(figures["inl_signed_lsb"]))
+        assert figures["inl_lsb"] >= 0
+
+
+def test_linearity_figures_refuse_garbled_edges():
+    with pytest.raises(eq.ModelError):
+        eq.linearity_figures(np.array([0.0, np.nan, 2.0, 3.0]))
+    with pytest.raises(eq.ModelError):
+        eq.linearity_figures(np.array([0.0, 1.0]))
+
+
 def test_worst_keeps_sign_in_both_orders():
     assert eq.worst([0.2, -0.5]) == -0.5
     assert eq.worst([-0.5, 0.2]) == -0.5

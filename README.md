@@ -28,23 +28,22 @@ phases --> phase drivers (DVDD) --> switch gates
 ```
 
 ramp_core (OA1, the ramp source, the error network, OA2 and the CR, Cf and
-Cg arrays) is drawn by layout/ramp_core.py and simulated from its extracted
-netlist in every bench that uses it. Bias, comparator and phase drivers are
-schematics with estimated wire loads.
+Cg arrays) is drawn by layout/ramp_core.py, and the comparator by
+layout/comparator.py as one cell 25 um wide, so that comparator columns
+abut at that pitch. Both are simulated from their extracted netlists in
+every bench that uses them. The bias and the phase drivers are schematics
+with estimated wire loads.
 
 ## Results
 
 The figures below come from the `signoff run` of each configuration inside
-one .ci/run on a fresh clone of commit dba62e2 (2026-12-22, empty HOME).
-Later commits change the model's output reader, records, documents,
-plots, signoff/pending and comment lines of rtl/adc_ctrl.sv only; the
-final .ci/run of the last commit is named in its closing note. Corners are tt (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C,
-high R and C) and fast_hot (ff, 1.98 V, 85 C, low R and C). Mismatch rows
-give the range of 10 fixed-seed samples. The source column says whether a
-figure comes from the extracted layout of ramp_core, a schematic or the
-model.
-Both configurations gave SIGNOFF PASS in that run: every row is met at
-every corner, and the planted faults are caught.
+one .ci/run on a fresh clone of commit @COMMIT@ (2026-12-22, empty HOME,
+nothing else running). Corners are tt (tt, 1.8 V, 27 C), slow_cold (ss,
+1.62 V, -40 C, high R and C) and fast_hot (ff, 1.98 V, 85 C, low R and C).
+Mismatch rows give the range of 10 fixed-seed samples. The source column
+says whether a figure comes from an extracted layout, a schematic or the
+model. All three configurations gave SIGNOFF PASS in that run: every row is
+met at every corner, and the planted faults are caught.
 
 | Row | Limit | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
@@ -53,47 +52,63 @@ every corner, and the planted faults are caught.
 | ramp_end_error_stretch (mV) | -4 to 4, stretch | -0.34 to 0.82 | -0.31 to 0.92 | 0.42 to 1.40 | extracted ramp_core with mismatch |
 | adaptation (mV) | at most 2 | below 0.001 | below 0.001 | 0.001 | extracted ramp_core |
 | loop_factor | 0.5 to 1.5 | 0.947 | 1.163 | 0.802 | extracted ramp_core |
-| dc_error_typical (LSB) | at most 3 | 1 | | | channel with its logic: extracted core, schematic comparator and bias |
-| dc_error (LSB) | at most 12 | 1 | 1 | 1 | the same |
+| dc_error_typical (LSB) | at most 3 | 0 | | | channel with its logic: extracted core and comparator, schematic bias |
+| dc_error (LSB) | at most 12 | 0 | 1 | 1 | the same |
 | test_code_init | 0 to 12 | 0 | 0 | 0 | the same |
 | test_code_last | 1011 to 1023 | 1023 | 1023 | 1023 | the same |
 | power (uW) | at most 30 | 27.4 | | | the same, AVDD with IBIAS |
-| oa1_stability (deg) | at least 60 | 72.5 | 69.6 | 67.3 | OA1 schematic with the extracted core's loads |
-| oa2_stability (deg) | at least 60 | 69.4 | 70.9 | 68.1 | OA2 schematic |
-| comparator_stability (deg) | at least 60 | 92.4 | 93.2 | 92.4 | comparator schematic |
-| inl (LSB) | at most 1.5 | -0.58 | -0.53 | -0.27 | model |
-| dnl (LSB) | at most 0.5 | -0.37 | -0.27 | -0.14 | model |
-| noise (LSB rms) | at most 0.5 | 0.39 | 0.37 | 0.42 | model, estimate from .noise and kT/C |
-| model_match (LSB) | at most 2 | 0 | | | model against the clock-free channel, extracted core |
+| oa1_stability (deg) | at least 60 | 72.3 | 69.7 | 66.9 | OA1 schematic with the extracted core's and comparator's loads |
+| oa2_stability (deg) | at least 60 | 70.0 | 71.4 | 68.8 | OA2 schematic with the extracted core's loads |
+| comparator_stability (deg) | at least 60 | 89.6 | 90.6 | 89.3 | extracted comparator, loop broken between X and X_GATE |
+| comparator_stability_extracted (deg) | at least 60 | 89.6 | 90.6 | 89.3 | the same deck in comparator.toml |
+| comparator_width (um) | at most 25, stretch | 25.0 | | | drawn comparator |
+| inl (LSB, magnitude) | at most 1.5 | 0.45 | 0.46 | 0.40 | model, both blocks extracted |
+| dnl (LSB, magnitude) | at most 0.5 | 0.24 | 0.19 | 0.23 | model, both blocks extracted |
+| noise (LSB rms) | at most 0.5 | 0.39 | 0.37 | 0.45 | model, estimate from .noise and kT/C |
+| model_match (LSB) | at most 2 | 1 | | | model against the clock-free channel, both blocks extracted |
 | logic_bench, logic_reset | 0 | 0, 0 | | | Icarus RTL bench |
 | flow_violations | 0 | 0 | | | stock OpenROAD flow, slow and fast corners |
 | flow_setup_slack (ns) | at least 0 | 8.49 | | | the same, 5 % derate |
 | flow_hold_slack (ns) | at least 0 | 0.195 | | | the same, 5 % derate |
 
-The codes of the five DC inputs (ideal 51, 300, 512, 750, 972) were 52 301
-513 751 972 at tt, 51 301 513 751 973 at slow_cold and 52 301 513 750 972 at
-fast_hot: LAT = 6 places every code edge on the rising ramp, and mid-code
-inputs read about one code high (datasheet, section 4.1). The comparator
-lags the crossing by 2.8 to 4.4 clocks, and the model carries that lag code
-by code into INL and DNL. The noise terms, the ramp's own shape and the
-records outside CI are in doc/datasheet.rst. The drawn core has zero DRC
-errors in KLayout's deck and Magic's full rules, matches its schematic in
-LVS (199 devices, 24 ports), and measures 101,900 um2.
+The codes of the five DC inputs (ideal 51, 300, 512, 750, 972) were 51 300
+512 750 972 at tt, 51 300 512 750 973 at slow_cold and 51 300 512 749 971
+at fast_hot. The comparator lags the crossing by 3.2 to 3.4 clocks at
+mid-scale, and the model carries that lag code by code into INL and DNL.
+The noise terms, the ramp's own shape and the records outside CI are in
+doc/datasheet.rst.
 
-Four planted faults are caught: OA1's Miller capacitor returned past Rz by
-oa1_stability, the comparator's stage-1 load left out by the model's dnl,
-a Cg unit without its via3 by LVS, and q_share opening on p_ref's edge by
-the logic bench. signoff/pending holds two items: the ramp's distance from
-its line at count 1 (0.16 and 0.22 LSB at slow_cold and fast_hot against
-0.1) and the CI time.
+The drawn core has zero DRC errors in KLayout's deck and Magic's full rules,
+matches its schematic in LVS (199 devices, 24 ports), and measures
+101,900 um2. The drawn comparator has zero DRC errors in both decks,
+matches in LVS (66 devices after merging, 26 ports), measures 25.0 x
+265.8 um (6,645 um2) and carries 578 fF of wiring capacitance, of which
+53.7 fF is on X (datasheet, section 5.2).
+
+The gain spread of columns was recorded outside CI (`make gain-spread`,
+doc/mismatch.rst): over 20 fixed mismatch seeds at tt, with both blocks
+extracted, the code of a 1.35 V input (ideal 972) has a mean of 972.15 and
+a sigma of 1.95 LSB (worst 968), the VREF_LAST test code a mean of 1022.45
+(worst 1019) and the VREF_INIT test code 0 in every seed. Of the 1.93 LSB
+sigma of the 1.35 V trip, 0.80 LSB follows the ramp end and 1.73 LSB the
+rest, mostly C1/C2.
+
+Five planted faults are caught: OA1's Miller capacitor returned past Rz by
+oa1_stability, an az2 dummy put back on the drawn comparator's stage 2 by
+the model's dnl, a Cg unit without its via3 and a C1/C2 column dummy tied
+to X by LVS of their cells, and q_share opening on p_ref's edge by the
+logic bench. signoff/pending holds the ramp's distance from its line at
+count 1 (0.16 and 0.22 LSB at slow_cold and fast_hot against 0.1) and the
+bank of eight columns, which is not built yet.
 
 ## Tools
 
 The project needs `signoff`, the project's tested sign-off command, which
 judges every row of the specification on the benches defined in
-signoff/adc_channel.toml (the channel, kind models) and
+signoff/adc_channel.toml (the channel, kind models),
 signoff/ramp_core.toml (the drawn core, kind analog: DRC, LVS, extraction
-and its end error row). Its last line is the verdict, and only
+and its end error row) and signoff/comparator.toml (the drawn comparator,
+kind analog: DRC, LVS, extraction, its auto-zero margin and its width). Its last line is the verdict, and only
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item
 is listed in signoff/pending. It also needs ngspice 45 with d_cosim and its
 Icarus bridge, Icarus Verilog 13, Magic and Netgen (used by signoff's DRC
@@ -105,10 +120,12 @@ is needed only for the plots.
 
 ## Use
 
-Build the layout of ramp_core (build/gds/ramp_core.gds) and check it:
+Build the layouts of ramp_core and the comparator (build/gds/) and check
+them:
 
     make layout
     signoff extract signoff/ramp_core.toml ramp_core
+    signoff extract signoff/comparator.toml comparator
 
 Run the tests (measurement code, model arithmetic, deck rules and the logic
 bench):
@@ -127,7 +144,7 @@ The run leaves model.json in its folder
 `python3 model/codes.py MODEL_JSON VIN ...` prints the codes of chosen
 inputs from it.
 
-Run the whole channel at tt, with its logic, and print its codes (about 48
+Run the whole channel at tt, with its logic, and print its codes (about 18
 CPU-minutes), or the logic through the stock OpenROAD flow (about 4
 CPU-minutes):
 
@@ -136,8 +153,8 @@ CPU-minutes):
 
 Records outside CI, written under doc/ with failures too: `make crossings`
 (the short benches at six crossings of process, supply, temperature and
-passives, doc/crossings.rst), `make mismatch` (five mismatch samples of
-whole conversions at tt, doc/mismatch.rst), `make model-records` (the model
+passives, doc/crossings.rst), `make gain-spread` (20 mismatch seeds of
+the clock-free channel at tt, doc/mismatch.rst), `make model-records` (the model
 at every corner with all 1023 code edges, doc/model_records.rst) and
 `make linearity` (33 inputs on the clock-free transistor channel at tt
 against the model, doc/linearity.rst). `make plots` and `make model-plots`
@@ -155,8 +172,8 @@ configuration in signoff/, and prints signoff/pending.
 | benches/ | ngspice decks, the logic testbench and measure.py, which turns bench samples into figures |
 | model/ | the Python model, its characterisation decks and the clock-free transistor comparison |
 | flow/ | OpenROAD flow configuration, constraints and the script that runs it and reads its figures |
-| layout/ | klayout.db script of ramp_core and its picture |
-| signoff/ | adc_channel.toml, ramp_core.toml, the locked limits copies, pending |
-| sweeps/ | the crossings and linearity configurations and the script that writes the records |
+| layout/ | klayout.db scripts of ramp_core and the comparator, their shared drawing code and the picture script |
+| signoff/ | adc_channel.toml, ramp_core.toml, comparator.toml, the locked limits copies, pending |
+| sweeps/ | the crossings, linearity and gain-spread configurations, the gain-spread deck and its phase table, and the script that writes the records |
 | doc/ | datasheet, design review, design notes, records, plots and their generators |
 | tests/ | tests of the measurement code, model and flow reading, their cases, and the planted faults |
