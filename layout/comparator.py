@@ -376,17 +376,6 @@ def place_rows(canvas, plan):
     return rows, spans, top
 
 
-def lane_positions(row, up_lanes, down_lanes):
-    lane_y = {"up": {}, "down": {}}
-    for index, nets in enumerate(up_lanes):
-        for net in nets:
-            lane_y["up"][net] = row.up_base + index * LANE_PITCH
-    for index, nets in enumerate(down_lanes):
-        for net in nets:
-            lane_y["down"][net] = row.down_base - index * LANE_PITCH
-    return lane_y
-
-
 def pack_lanes(rows, plan):
     """Nets that do not overlap along x share a lane, nearest lanes first; a net in
     APART keeps a lane of its own where it is listed."""
@@ -437,7 +426,7 @@ def main():
 def build(plan):
     canvas = Canvas("comparator")
     rows, spans, rows_top = place_rows(canvas, plan)
-    lanes = {name: lane_positions(rows[name], *plan[name]) for name in plan}
+    lanes = {name: rows[name].lane_heights(*plan[name]) for name in plan}
 
     # capacitor columns above the rows, with the AVSS and RAMP lanes under their margins
     y0 = rows_top + 3.1

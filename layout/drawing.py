@@ -554,12 +554,9 @@ class Row:
         return box
 
 
-    def channels(self, up_lanes, down_lanes, fixed, linked=(), bounds=None):
-        """Lanes of met2 above and below the row, joined by met3 risers.
-
-        Nets in linked get no riser here, because a longer riser drawn by the
-        caller joins them. Risers stay between bounds when these are given."""
-        canvas = self.canvas
+    def lane_heights(self, up_lanes, down_lanes):
+        """The height of each net's lane: up lanes climb from up_base, down
+        lanes fall from down_base, one lane pitch apart."""
         lane_y = {"up": {}, "down": {}}
         for index, nets in enumerate(up_lanes):
             for net in nets:
@@ -567,6 +564,15 @@ class Row:
         for index, nets in enumerate(down_lanes):
             for net in nets:
                 lane_y["down"][net] = self.down_base - index * LANE_PITCH
+        return lane_y
+
+    def channels(self, up_lanes, down_lanes, fixed, linked=(), bounds=None):
+        """Lanes of met2 above and below the row, joined by met3 risers.
+
+        Nets in linked get no riser here, because a longer riser drawn by the
+        caller joins them. Risers stay between bounds when these are given."""
+        canvas = self.canvas
+        lane_y = self.lane_heights(up_lanes, down_lanes)
 
         for supply, x in self.taps:
             y = lane_y["up"][supply]

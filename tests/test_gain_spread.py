@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "sweeps"))
 import gain_spread as gain  # noqa: E402
 import record  # noqa: E402
+from channel_waves import channel_waves, write_run as channel_run  # noqa: E402
 
 cases = Path(__file__).resolve().parent / "cases"
 
@@ -61,26 +62,11 @@ def synthetic(trips=(976.3, 2.5, 1027.6), ends=SETTLING, end_init=1.40018, end_l
                            [t for points in (ramp_points, comp_points) for t, _ in points], [TEND]])
     if coarse is not None:
         time = time[(time <= coarse[0]) | (time >= coarse[1])]
-    time = np.unique(time)
-    time = time[(time >= 0) & (time <= TEND)]
-    time = time[np.concatenate([[True], np.diff(time) > 1e-11])]
-
-    def wave(points):
-        return np.interp(time, [t for t, _ in points], [v for _, v in points])
-
-    return {"time": time, "v(comp)": wave(comp_points), "v(xadc.ramp)": wave(ramp_points),
-            "v(xadc.xcore.g)": wave(gate_points)}
+    return channel_waves(time, TEND, comp_points, ramp_points, gate_points)
 
 
 def write_run(folder, waves, vdd=VDD, tend=TEND):
-    columns = gain.match.WAVE_COLUMNS
-    rows = np.column_stack([waves[name] for name in columns])
-    lines = [" " + " ".join(f"{name:<15}" for name in columns)]
-    lines += [" " + "  ".join(f"{value:.9e}" for value in row) for row in rows]
-    (folder / "waves.txt").write_text("\n".join(lines) + "\n")
-    (folder / "run.log").write_text(f"t0_s = {T0:.12e}\nclock_s = {T:.12e}\n"
-                                    f"tend_s = {tend:.12e}\nvdd_v = {vdd:.12e}\n")
-    return folder
+    return channel_run(folder, waves, gain.match.WAVE_COLUMNS, T0, T, tend, vdd)
 
 
 def read(folder, waves, plan=PLAN, **written):

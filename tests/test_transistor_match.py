@@ -11,6 +11,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 import transistor_match as match  # noqa: E402
+from channel_waves import channel_waves, write_run as channel_run  # noqa: E402
 
 cases = Path(__file__).resolve().parent / "cases"
 
@@ -56,25 +57,11 @@ def synthetic(trips=(55.5, 975.85), ends=(1.4023, 1.4001), gates=(0.4460, 0.4459
     if coarse is not None:
         time = time[(time <= coarse[0]) | (time >= coarse[1])]
     breaks = [t for points in (ramp_points, comp_points, gate_points) for t, _ in points]
-    time = np.unique(np.concatenate([time, breaks, [TEND]]))
-    time = time[(time >= 0) & (time <= TEND)]
-    time = time[np.concatenate([[True], np.diff(time) > 1e-11])]
-
-    def wave(points):
-        return np.interp(time, [t for t, _ in points], [v for _, v in points])
-
-    return {"time": time, "v(comp)": wave(comp_points), "v(xadc.ramp)": wave(ramp_points),
-            "v(xadc.xcore.g)": wave(gate_points)}
+    return channel_waves(np.concatenate([time, breaks, [TEND]]), TEND, comp_points, ramp_points, gate_points)
 
 
 def write_run(folder, waves, vdd=VDD, tend=TEND):
-    rows = np.column_stack([waves[name] for name in match.WAVE_COLUMNS])
-    lines = [" " + " ".join(f"{name:<15}" for name in match.WAVE_COLUMNS)]
-    lines += [" " + "  ".join(f"{value:.8e}" for value in row) for row in rows]
-    (folder / "waves.txt").write_text("\n".join(lines) + "\n")
-    (folder / "run.log").write_text(f"t0_s = {T0:.12e}\nclock_s = {T:.12e}\n"
-                                    f"tend_s = {tend:.12e}\nvdd_v = {vdd:.12e}\n")
-    return folder
+    return channel_run(folder, waves, match.WAVE_COLUMNS, T0, T, tend, vdd)
 
 
 def read(folder, waves, **written):
