@@ -537,6 +537,12 @@ layout_comparator_dummy_on_x.patch       the bottom C1/C2 dummy drawn with its t
 logic_share_overlap.patch                q_share opens on p_ref's edge (count 1107)        logic_bench
 =======================================  ================================================  ==================
 
+One planted case is not caught and is listed in tests/faults/missed, which
+.ci/run prints: circuit_comparator_load.patch leaves stage 1's
+gate-capacitor load out of the comparator. Sized for the drawn wiring, that
+load is about 8 fF, and without it no row leaves its limit (design notes
+12.4), so it is in no configuration.
+
 Two items stay open in signoff/pending. The ramp is not within 0.1 LSB of
 its line at count 1 at slow_cold (-0.16 LSB) and fast_hot (-0.22 LSB) on
 the extracted core after the attempts of the design notes, section 10.1;

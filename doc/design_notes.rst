@@ -450,5 +450,7 @@ the model's trip-delay deck on edited copies of that extracted netlist.
    is about 8 fF, and without it the model gives INL -0.36 to -0.41 and DNL
    -0.17 to -0.20 LSB, inside both rows at every corner. Cutting the tail
    filter to one unit did not fail a row either (noise 0.469 LSB at fast_hot
-   against 0.5). The fault is now the az2 dummy of 12.3.
+   against 0.5). The channel's circuit fault is now the az2 dummy of 12.3;
+   the load left out stays as a planted case that nothing catches, listed
+   in tests/faults/missed and printed by .ci/run.
 

@@ -98,7 +98,9 @@ Five planted faults are caught: OA1's Miller capacitor returned past Rz by
 oa1_stability, an az2 dummy put back on the drawn comparator's stage 2 by
 the model's dnl, a Cg unit without its via3 and a C1/C2 column dummy tied
 to X by LVS of their cells, and q_share opening on p_ref's edge by the
-logic bench. signoff/pending holds the ramp's distance from its line at
+logic bench. One planted case is not caught: leaving stage 1's 8 fF
+gate-capacitor load out of the comparator moves no row out of its limit
+(tests/faults/missed, printed by .ci/run). signoff/pending holds the ramp's distance from its line at
 count 1 (0.16 and 0.22 LSB at slow_cold and fast_hot against 0.1) and the
 bank of eight columns, which is not built yet.
 
