@@ -19,7 +19,8 @@ its failing case, its severity, the fix and the test or run that covers it.
 The model and the flow, built last, found M1 to M5. The plan for the drawn
 comparator and for a bank of eight columns on one ramp was read by one more
 review, given the specification, the plan, the netlists and the datasheet,
-which found B1 to B5. Drawing the comparator found D1 to D3.
+which found B1 to B5. Drawing the comparator found D1 to D3, and reading
+that change once more found D4.
 "Not yet built" marks a cover that comes with a later part. Figures of R1 to
 S2 come from the ``signoff run`` of the first landing on the schematic,
 whose slow_cold and fast_hot runs were at 1.8 V (F4), except the OA1
@@ -385,4 +386,13 @@ Figures of F1 to F9 name their runs.
      - serious
      - az2 dummy removed from the drawn cell (design notes 12.3)
      - dnl row at every corner; circuit_comparator_az2_dummy.patch
-
+   * - D4
+     - the stage-1 load fault stopped failing a row once the load was
+       sized for the drawn wiring, and its patch was dropped for the az2
+       dummy fault
+     - minor
+     - the patch is back as a listed miss in tests/faults/missed, which
+       .ci/run prints; the az2 dummy is the configured circuit fault
+     - tests/test_faults.py (every patch configured or listed, the miss
+       still applies); model bench at tt on a patched copy (INL 0.36, DNL
+       0.17 LSB)
