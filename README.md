@@ -37,8 +37,8 @@ with estimated wire loads.
 ## Results
 
 The figures below come from the `signoff run` of each configuration inside
-one .ci/run on a fresh clone of commit 9cfc949 (2026-12-22, empty HOME,
-nothing else running), which took 1,633 s; the commits after it change
+one .ci/run on a fresh clone of commit be2229a (2026-12-23, empty HOME,
+nothing else running), which took 1,583 s; the commits after it change
 only the docs. Corners are tt (tt, 1.8 V, 27 C), slow_cold (ss,
 1.62 V, -40 C, high R and C) and fast_hot (ff, 1.98 V, 85 C, low R and C).
 Mismatch rows give the range of 10 fixed-seed samples. The source column
