@@ -64,8 +64,9 @@ model-plots:
 # crossings about ten CPU-minutes, gain-spread 20 clock-free channel runs of about a
 # CPU-minute each, two at a time.
 
-.PHONY: crossings gain-spread model-records linearity
+.PHONY: crossings gain-spread model-records linearity model-edges
 
+# the short benches at the crossings of signoff/crossings.limits.toml
 crossings: rtl layout
 	$(PYTHON) sweeps/record.py crossings
 
@@ -75,6 +76,12 @@ gain-spread: layout
 # the model at every corner, about 5 CPU-minutes a corner
 model-records: layout
 	$(PYTHON) sweeps/record.py model
+
+# the model's code edges against the clock-free channel's at the three corners
+# and the crossings: the model at each (three at once), then 42 channel runs
+# a corner, six at a time, about 10 CPU-minutes a corner
+model-edges: layout
+	$(PYTHON) sweeps/record.py edges
 
 # 33 inputs on the clock-free transistor channel at tt, about 10 CPU-minutes
 linearity: layout

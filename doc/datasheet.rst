@@ -263,8 +263,8 @@ is drawn by layout/plot_layout.py.
 ----------------------
 
 The figures below come from the ``signoff run`` of signoff/adc_channel.toml,
-signoff/ramp_core.toml and signoff/comparator.toml inside the .ci/run named
-in the README. ramp_core and the comparator are simulated from their
+signoff/ramp_core.toml, signoff/comparator.toml and signoff/crossings.toml
+inside the .ci/run named in the README. ramp_core and the comparator are simulated from their
 extracted layouts in every bench that uses them. The bias and the phase
 drivers are schematics with estimated wire loads, which is what signoff's
 words 'on the schematic' refer to. The OA1 and OA2 stability benches and the
@@ -373,26 +373,73 @@ signoff's run of the same deck, whose model set-up differs.
 --------------------------------
 
 INL and DNL come from the model (model/), which builds the ramp from the
-extracted core's settled ramp at the corner and the comparator's trip lag
-per code from the extracted comparator on a copy of that ramp. A code edge
-c lies where the ramp stood at count c + LAT - 2 less the lag at that code.
-INL and DNL are taken over all 1023 edges against the line through the
-first and last edge. The lag near both ends (codes 1 to 20 and 1003 to
-1022) and at mid-scale is given below, in clocks after the ideal crossing,
-from the model bench of the run in 6.1.
+extracted core's settled ramp at the corner and takes the comparator's
+trip lag from the clock-free channel (extracted core and comparator on the
+shared bias, the channel's phase drivers, phases from the count table of
+rtl/adc_ctrl.sv): 28 DC inputs from 0.5 to 1024 LSB above VREF_INIT, each
+converted twice and read in the second ramp, the lag running from the
+first time the run's own RAMP reaches the input to the rise of COMP. A code
+edge c lies at the input whose crossing plus the lag at that input meets
+the edge that ends count c + LAT - 3. INL and DNL are taken over all 1023
+edges against the line through the first and last edge. The lag is given
+below in clocks from the model bench of the run in 6.1.
 
-==================================  =======  =========  ========
-Lag (clocks)                        tt       slow_cold  fast_hot
-==================================  =======  =========  ========
-Largest over codes 1 to 20          3.39     3.17       3.40
-Code 512                            3.39     3.17       3.35
-Largest over codes 1003 to 1022     3.40     3.34       3.32
-Spread over all measured codes      0.52     0.74       0.40
-==================================  =======  =========  ========
+=====================================  =======  =========  ========
+Lag (clocks)                           tt       slow_cold  fast_hot
+=====================================  =======  =========  ========
+Largest over 0.5 to 24 LSB             3.30     3.28       2.98
+At 512 LSB                             3.32     3.33       2.98
+Largest over 1000 to 1024 LSB          11.40    6.89       5.47
+Inputs with no trip (of 28)            0        2          0
+=====================================  =======  =========  ========
 
-The drawn comparator trips about half a clock sooner than the schematic
-comparator of the previous landing, because stage 2's input is no longer
-held back by an az2 dummy (design notes 12.3). The figure shows the
+The lag rises over the first two LSB (from 2.30 clocks at 0.5 LSB to 2.96
+at 2 LSB at tt) and grows steeply above about 1023 LSB, where the ramp has
+stopped and only the kick of ramp_on's fall reaches the input, which then
+trips late or not at all. The model counts an input with no trip as
+never tripping. The widths of codes 1 to 4 are printed beside DNL.
+
+=========================  =======  =========  ========
+Code width (LSB)           tt       slow_cold  fast_hot
+=========================  =======  =========  ========
+Code 1                     0.81     0.82       0.83
+Code 2                     0.85     0.85       0.89
+Code 3                     0.94     0.93       0.95
+Code 4                     0.97     0.97       0.99
+=========================  =======  =========  ========
+
+The model's rows are also kept at six crossings of the specification's
+ranges (signoff/crossings.toml, which includes the locked
+crossings.limits.toml), in the same run:
+
+=================  =====================  =========  =========  ==========  ===========
+Crossing           Process, supply,       INL (LSB)  DNL (LSB)  Noise       Code 1
+                   temperature, passives                        (LSB rms)   width (LSB)
+=================  =====================  =========  =========  ==========  ===========
+slow_cold_high     ss, 1.98 V, -40 C,     0.45 (-)   0.21 (-)   0.36        0.79
+                   R and C high
+fast_hot_low       ff, 1.62 V, 85 C,      0.48 (-)   0.17 (-)   0.44        0.83
+                   R and C low
+ss_passives_low    ss, 1.62 V, -40 C,     0.35 (-)   0.20 (-)   0.40        0.84
+                   R and C low
+ff_passives_high   ff, 1.98 V, 85 C,      0.52 (-)   0.19 (-)   0.40        0.81
+                   R and C high
+sf_low_hot         sf, 1.62 V, 85 C       0.53 (-)   0.22 (-)   0.40        0.78
+fs_low_cold        fs, 1.62 V, -40 C      0.30 (-)   0.17 (-)   0.40        0.87
+Limit                                     1.5        0.5        0.5
+=================  =====================  =========  =========  ==========  ===========
+
+The model's code edges were compared with the clock-free channel's at
+edges 1 to 4, 512 and 1020 to 1023 at the three corners and the six
+crossings (``make model-edges``, model_edges.rst, run on the tree of the
+run in 6.1): 42 DC inputs on odd eighths of an LSB, none of them a place
+at which the model takes its lag, converted by the channel with each
+corner's files. The model's edges lie within 0.074 LSB of the channel's at
+edges 1 to 4 and within 0.261 LSB at every edge recorded (edge 1023 at
+tt), and its widths of codes 1 to 3 within 0.05 LSB of the channel's.
+
+The drawn comparator trips sooner than it did with an az2 dummy on stage
+2's input (design notes 12.3). The figure shows the
 transfer, INL and DNL at slow_cold, the corner of the largest INL, from
 ``make model-records`` on this tree (the same figures as 6.1), drawn by
 doc/model_plots.py.
@@ -483,14 +530,17 @@ mismatch.rst           make gain-spread  20 mismatch seeds of the clock-free cha
                                          spread of 7.1
 model_records.rst      make              the model at every corner with all 1023 code
                        model-records     edges
+model_edges.rst        make model-edges  the model's code edges 1 to 4, 512 and 1020 to
+                                         1023 against the clock-free channel's at the
+                                         three corners and six crossings (6.3)
 linearity.rst          make linearity    33 inputs at tt on the clock-free channel, equal to
                                          ideal; model within one code of it
 =====================  ================  ===================================================
 
 The comparator block bench at the crossings, on the extracted comparator,
 gave trip delays of 2.0 to 3.7 clocks with a spread over codes of 0.68 to
-1.53 clocks, the largest at sf, 1.62 V and 85 C. The model was not run at
-the crossings.
+1.53 clocks, the largest at sf, 1.62 V and 85 C. The model's rows at the
+crossings are in CI (6.3).
 
 7.1 Gain spread of columns
 --------------------------
@@ -520,28 +570,30 @@ rows (worst 1019 against 1011).
 ======================
 
 Every row of the specification has its bench, and every row is met at
-every corner in the run of 6.1, the stretch rows included. The three
-configurations gave SIGNOFF PASS there. Five planted faults are patches that
-``signoff run`` applies to a copy of the project, and each is caught by the
-check named below.
+every corner in the run of 6.1, the stretch rows included, and the model's
+rows at the six crossings. The four configurations gave SIGNOFF PASS
+there. Four planted faults are patches that ``signoff run`` applies to a
+copy of the project, and each is caught by the check named below.
 
 =======================================  ================================================  ==================
 Fault                                    Slip                                              Caught by
 =======================================  ================================================  ==================
 circuit_oa1_miller.patch                 OA1's Miller capacitor returned to n1, past Rz    oa1_stability
-circuit_comparator_az2_dummy.patch       the customary az2 dummy put back on stage 2's     dnl (model)
-                                         input, in netlist and layout
 layout_missing_via.patch                 one Cg unit drawn without its via3                LVS (ramp_core)
 layout_comparator_dummy_on_x.patch       the bottom C1/C2 dummy drawn with its top         LVS (comparator)
                                          plate on X
 logic_share_overlap.patch                q_share opens on p_ref's edge (count 1107)        logic_bench
 =======================================  ================================================  ==================
 
-One planted case is not caught and is listed in tests/faults/missed, which
-.ci/run prints: circuit_comparator_load.patch leaves stage 1's
+Two planted cases are not caught and are listed in tests/faults/missed,
+which .ci/run prints. circuit_comparator_load.patch leaves stage 1's
 gate-capacitor load out of the comparator. Sized for the drawn wiring, that
 load is about 8 fF, and without it no row leaves its limit (design notes
-12.4), so it is in no configuration.
+12.4). circuit_comparator_az2_dummy.patch puts the customary az2 dummy back
+on stage 2's input, in netlist and layout: it delays every trip, but since
+the model takes its lag on the channel and solves each edge at its own
+input, DNL stays within its row (0.145 LSB at tt; design notes 13.5).
+Neither is in a configuration, since signoff fails an uncaught fault.
 
 Two items stay open in signoff/pending. The ramp is not within 0.1 LSB of
 its line at count 1 at slow_cold (-0.16 LSB) and fast_hot (-0.22 LSB) on

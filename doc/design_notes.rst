@@ -324,8 +324,8 @@ the model's trip-delay deck on edited copies of that extracted netlist.
    with a spread of 0.4 clock over codes 1 to 1022 at tt and 0.9 clock at
    fast_hot (comparator_block bench). The redrawn one (11.1) trips 2.6 to
    4.1 clocks late with a spread of 0.36 to 0.91 clock. The model measures
-   the lag per code near both ramp ends and at mid-scale at every corner and
-   carries it into INL and DNL (11.2).
+   the lag near both ramp ends and at mid-scale at every corner, now on the
+   clock-free channel (13.3), and carries it into INL and DNL (11.2).
 
 11. Model
 =========
@@ -441,8 +441,9 @@ the model's trip-delay deck on edited copies of that extracted netlist.
    shortest length (L=0.15) still gave DNL -0.73 LSB at slow_cold. Without
    the dummy the model gives INL -0.45, -0.46 and -0.40 LSB and DNL -0.24,
    -0.19 and -0.23 LSB at tt, slow_cold and fast_hot, with trip delays of 3.2
-   to 3.4 clocks. The dummy is removed, and putting it back is the channel's
-   circuit fault (circuit_comparator_az2_dummy.patch, caught by dnl).
+   to 3.4 clocks. The dummy is removed, and putting it back was the
+   channel's circuit fault (circuit_comparator_az2_dummy.patch, caught by
+   dnl) until the model took its lag from the channel (13.5).
 
 12.4 The stage-1 load fault no longer moved a row
    Leaving out stage 1's gate-capacitor load was the channel's circuit
@@ -453,4 +454,112 @@ the model's trip-delay deck on edited copies of that extracted netlist.
    against 0.5). The channel's circuit fault is now the az2 dummy of 12.3;
    the load left out stays as a planted case that nothing catches, listed
    in tests/faults/missed and printed by .ci/run.
+
+
+13. Model at the crossings
+==========================
+
+The figures of this section come from ``signoff sim signoff/crossings.toml
+model --corner ff_passives_high`` (ff, 1.98 V, 85 C, R and C high) on the
+extracted ramp_core and comparator, before and after the change of 13.3,
+from clock-free channel runs of model/transistor_match.py with that run's
+corner files, and, for 13.2, from edited copies of those decks that are not
+kept in the repository.
+
+13.1 The model's lag was taken off a copy of the ramp
+   The model took the comparator's trip lag from comparator slices, each
+   with its own bias cell, driven by ideal 2 ns phase edges through 100 Ohm
+   and by a PWL copy of the corner's settled ramp through 2 kOhm. At
+   ff_passives_high that lag was 3.17 clocks at code 1, 3.49 at code 2 and
+   3.64 at code 512, and the model gave DNL 0.559 LSB against the
+   crossings' 0.5 (INL 0.616, noise 0.404 LSB). The model made code 1 0.44
+   LSB wide and put its edges 0.55 to 0.71 LSB below their ideal places
+   from code 2 up. The clock-free channel, on its own RAMP, tripped 3.25
+   clocks after the crossing at code 512, and its edges 1, 2 and 3 lay at
+   1.29, 2.05 and 2.91 LSB (codes 1 and 2 0.76 and 0.86 LSB wide).
+
+13.2 Where the lag differed
+   Each difference between the slice deck and the channel was removed in
+   turn at code 512. A second comparator on a 2 kOhm PWL copy of RAMP
+   beside the channel's own tripped within 0.001 clock of it, so the
+   source impedance of the copy was not the cause. Phases through the
+   channel's own phase drivers instead of ideal edges moved the slice's lag
+   by -0.19 clock. The comparator on its own bias cell tripped 0.25 clock
+   later than on the bias it shares with ramp_core: ramp_core's switching
+   moves pbias by about 1.3 mV over counts -9 to -5, and the comparator's
+   filtered tail gate (about 2 us) still drifts by 0.66 mV through the ramp
+   on the shared bias, against 0.2 mV on its own. Together they make up the
+   0.4 clock between the slice deck and the channel. The copy's PWL had 82
+   repeated time points, and the settled ramp it copied took 100 ns steps
+   before count -2, so the level held at az1 opening was resolved to only
+   about 0.3 mV.
+
+13.3 The lag taken on the channel (kept)
+   The model now takes the lag from the clock-free channel itself: ramp_core
+   and one comparator on the shared bias, the channel's phase drivers, and
+   phases generated from the count table of rtl/adc_ctrl.sv. Each of 26
+   inputs is converted twice and read in the second ramp, and the lag runs
+   from the first time the run's own RAMP reaches its level at az1 opening
+   plus the input's distance above VREF_INIT to the rise of COMP. The lag
+   depends on where the input lies, not on the code: at ff_passives_high it
+   rises from 2.28 clocks at 0.5 LSB to 2.95 at 2 LSB and 3.31 at 8 LSB, and
+   falls by 0.13 clock from 1020 to 1022 LSB, where the ramp stops. So the
+   inputs are closest there (0.5 to 2 LSB in quarter-LSB steps, and 1020 to
+   1023 in half-LSB steps), and each code edge is solved for the input
+   whose crossing, plus the lag at that input, meets its clock edge. With it
+   the model gives DNL 0.187 LSB at ff_passives_high (INL 0.519, noise
+   0.404), and codes 1 to 4 0.81, 0.82, 0.92 and 0.97 LSB wide. The whole
+   model bench took 3.0 minutes and 5.4 CPU-minutes there with two jobs,
+   against 2.4 minutes and 4.5 CPU-minutes with the slice decks.
+
+   Against the channel's edges at inputs on odd eighths of an LSB, which
+   the model's lag does not use (doc/model_edges.rst, ``make model-edges``
+   with the places of 13.4), the model's edges lie 0.01 to 0.06 LSB low at
+   edges 1 to 4, 0.12 LSB low at 512 and 0.07 to 0.10 LSB high at 1020 to
+   1023 at this crossing, and within 0.074 LSB at edges 1 to 4 and 0.261
+   LSB at every edge over the three corners and six crossings. Much of it
+   is the ramp: at this crossing the settled-ramp deck, whose load is one
+   comparator's capacitors without its switches, holds the start 0.06 mV
+   higher and spans 0.14 mV less than the channel's second ramp, which
+   moves the edges by their place and leaves INL and DNL nearly as they
+   are. Two channel runs of code 512 whose presets differed by
+   2 uV gave lags 0.04 clock apart, the repeatability of a lag taken from
+   one transient with 10 ns steps.
+
+   The settled-ramp deck now holds 10 ns steps from count -20, so the level
+   held at az1 opening is resolved.
+
+13.4 Inputs that only the kick of ramp_on's fall reaches
+   With the lag taken at 26 places up to 1023 LSB, the model gave DNL 0.780
+   LSB and INL 1.065 at fast_hot_low (ff, 1.62 V, 85 C, R and C low): code
+   1022 1.78 LSB wide, edge 1023 at 1024.49 LSB. There the lag near the top
+   is only 2.4 clocks, so edge 1023 needs the crossing at count 1024.6,
+   after ramp_on has fallen at 1024 with RAMP at 1023.08 LSB; the fall's kick
+   lifts RAMP to 1024.4 LSB for half a count before it settles at 1023.8.
+   The model held the lag of 1023 LSB for every input above it, so inputs
+   that only the kick reaches tripped in time. On the channel they trip late:
+   COMP rose at 1027.1, 1027.5, 1028.4, 1031.6 and 1048.0 clocks for inputs
+   at 1023.875 to 1024.875 LSB, and edge 1023 lay at 1023.75 LSB (edge 1022
+   at 1022.87). The places now run to 1024 LSB (1023.5 and 1024 added), with
+   which the same corner gives edge 1023 at 1023.72 LSB, DNL 0.168 and INL
+   0.488 (lags 2.63 and 3.05 clocks at the two new places, run with that
+   corner's files). A channel input that gives no trip now counts as never
+   tripping in the model, instead of failing the bench, and a trip window
+   that reaches the ramp's stop gets fine steps up to the result count, since
+   such a trip can come many counts late.
+
+13.5 The az2 dummy fault no longer fails a row
+   The slice model took the lag of code c's mid-code input for edge c, so
+   with the az2 dummy (12.3) the long lag of the top codes, whose inputs
+   the ramp reaches only as it stops, moved edges 1022 and 1023 down by
+   more than a code. Solved at each edge's own input, with the lag taken on
+   the channel, a patched copy gave DNL 0.145, 0.263 and 0.108 LSB at tt,
+   slow_cold and fast_hot (model bench with the lag at the 26 places of
+   13.3), and 0.145 again at tt with the 28 places of 13.4. The channel agrees: with the dummy at slow_cold its trips put edges
+   1022 and 1023 at 1020.40 and 1021.24 LSB (code 1022 0.84 LSB wide), the
+   model at 1020.46 and 1021.33. The dummy still delays every trip, by about
+   0.8 clock at mid-scale, and an input at 1022.5 LSB trips 9.7 clocks after
+   its crossing at slow_cold, but no row leaves its limit, so the patch is
+   now a listed miss (tests/faults/missed) and the channel's configured
+   circuit fault is OA1's Miller capacitor alone.
 

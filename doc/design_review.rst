@@ -20,7 +20,8 @@ The model and the flow, built last, found M1 to M5. The plan for the drawn
 comparator and for a bank of eight columns on one ramp was read by one more
 review, given the specification, the plan, the netlists and the datasheet,
 which found B1 to B5. Drawing the comparator found D1 to D3, and reading
-that change once more found D4.
+that change once more found D4. The model run at the crossings of the
+specification's ranges, against the clock-free channel, found M7.
 "Not yet built" marks a cover that comes with a later part. Figures of R1 to
 S2 come from the ``signoff run`` of the first landing on the schematic,
 whose slow_cold and fast_hot runs were at 1.8 V (F4), except the OA1
@@ -169,9 +170,10 @@ Figures of F1 to F9 name their runs.
      - the trip delay is to be measured on transistors near both ramp ends
        (codes 1 to 20 and 1003 to 1022) at each corner and used in the
        model's INL and DNL, with a lag limit set from those rows
-     - the model bench measures the lag at codes 1 to 20, 256 to 768 and
-       1003 to 1022 and prints lag_low_clk, lag_mid_clk and lag_high_clk;
-       the inl and dnl rows use it code by code. No separate lag limit was
+     - the model bench measures the lag on the clock-free channel at 26
+       inputs from 0.5 to 1023 LSB above VREF_INIT, closest near both ends,
+       and prints lag_low_clk, lag_mid_clk and lag_high_clk; the inl and dnl
+       rows use it at each code edge's own input. No separate lag limit was
        set, because the DNL row bounds its effect
    * - S2
      - released with TEST high, the loop adapts on every second ramp only and
@@ -295,8 +297,10 @@ Figures of F1 to F9 name their runs.
        ramp through 2 kOhm, while on the channel the second ramp after
        release trips about 0.2 clock earlier than the first
      - minor
-     - none: the codes of both agree within the model_match row
-     - model_match row at tt
+     - at first none, since the codes of both agreed within the model_match
+       row at tt; at the crossings the difference grew past the DNL row's
+       margin, and the lag is now taken on the channel itself (M7)
+     - model_match row at tt; M7
    * - B1
      - seven or eight columns at 1.4 V or at AVDD with a victim at a low
        code: when hold_ref closes at count 1117 the eight C2 pull about
@@ -361,7 +365,7 @@ Figures of F1 to F9 name their runs.
        previous model record (INL -0.58, DNL -0.37 LSB at tt, its worst
        corner) lay within both limits in magnitude too
      - tests/test_model.py (magnitudes in both orders); the az2 dummy fault,
-       caught by dnl
+       caught by dnl until M7
    * - D1
      - the first drawn comparator ran phase lines beside stage 1: 3.75 fF
        from COMP and 1.99 fF from az2_b into the filtered tail gate, and
@@ -385,14 +389,39 @@ Figures of F1 to F9 name their runs.
        slow_cold
      - serious
      - az2 dummy removed from the drawn cell (design notes 12.3)
-     - dnl row at every corner; circuit_comparator_az2_dummy.patch
+     - dnl row at every corner; circuit_comparator_az2_dummy.patch, a
+       listed miss since the model takes its lag on the channel (M7, design
+       notes 13.5)
    * - D4
      - the stage-1 load fault stopped failing a row once the load was
        sized for the drawn wiring, and its patch was dropped for the az2
        dummy fault
      - minor
      - the patch is back as a listed miss in tests/faults/missed, which
-       .ci/run prints; the az2 dummy is the configured circuit fault
+       .ci/run prints; the az2 dummy was the configured circuit fault until
+       M7 made it a listed miss too
      - tests/test_faults.py (every patch configured or listed, the miss
        still applies); model bench at tt on a patched copy (INL 0.36, DNL
        0.17 LSB)
+   * - M7
+     - at ff_passives_high (ff, 1.98 V, 85 C, R and C high) the model gave
+       DNL 0.559 LSB against 0.5, with code 1 0.44 LSB wide and its edges
+       0.55 to 0.71 LSB below the ideal from code 2 up, while the clock-free
+       channel's edges lay 0.18 to 0.29 LSB below and code 1 was 0.76 LSB
+       wide: the model's lag, taken from comparator slices on their own bias
+       with ideal phase edges, was 0.4 clock longer than the channel's
+     - serious
+     - the lag is taken on the clock-free channel (shared bias, the
+       channel's phase drivers, ramp_core's own RAMP) at 26 inputs, and each
+       code edge is solved at its own input (design notes 13); the model
+       prints the widths of codes 1 to 4 beside dnl_lsb. The first version,
+       with places up to 1023 LSB, gave DNL 0.78 LSB at fast_hot_low, where
+       inputs that only ramp_on's kick reaches trip late; the places now run
+       to 1024 LSB (design notes 13.4). The az2 dummy fault no longer fails
+       a row and is a listed miss (design notes 13.5)
+     - inl_crossings, dnl_crossings and noise_crossings at the six crossings
+       (signoff/crossings.toml, in CI); ``make model-edges``
+       (doc/model_edges.rst), the model's edges 1 to 4, 512 and 1020 to 1023
+       against the channel's at the three corners and six crossings, outside
+       CI; tests/test_model.py, tests/test_transistor_match.py and
+       tests/test_records.py

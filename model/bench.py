@@ -17,9 +17,15 @@ from model import characterise as ch                     # noqa: E402
 from model import equations as eq                        # noqa: E402
 from model.spice import SimulationError                  # noqa: E402
 
-LAG_LOW = [1, 2, 3, 4, 6, 8, 12, 16, 20]
-LAG_MID = [256, 512, 768]
-LAG_HIGH = [1003, 1008, 1012, 1016, 1019, 1020, 1021, 1022]
+# Places of the input above VREF_INIT, in LSB, at which the comparator's lag
+# is taken from the clock-free channel. The lag changes by up to 0.5 clock
+# over the first two LSB, and near the top, where the ramp stops, by several
+# clocks an LSB: an input above the stopped ramp is crossed only by the kick
+# of ramp_on's fall and trips late or not at all. So the places are closest
+# there, and run half an LSB past the top code.
+LAG_LOW = [0.5, 0.75, 1.0, 1.25, 1.5, 1.75, 2.0, 2.5, 3.0, 4.0, 6.0, 8.0, 12.0, 24.0]
+LAG_MID = [64.0, 256.0, 512.0, 768.0]
+LAG_HIGH = [1000.0, 1016.0, 1020.0, 1021.0, 1021.5, 1022.0, 1022.5, 1023.0, 1023.5, 1024.0]
 MATCH_CODES = [4, 12, 51, 300, 512, 750, 972, 1010, 1019]
 MID_COUNTS = 512.5
 AZ_LEAD = 10                     # counts from az1 opening to ramp_on
@@ -95,18 +101,9 @@ def noise_budget(p: dict) -> eq.NoiseTerms:
 # Characterisation and figures
 # ----------------------------------------------------------------------------
 
-def comparator_ramp(t: np.ndarray, v: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
-    """The ramp at every count from -40 to 1073, with the simulated points
-    kept where they lie under 10 ns apart (the start and end windows)."""
-    counts = np.arange(-40, 1074) * eq.CLOCK
-    fine = ((t >= -2 * eq.CLOCK) & (t <= 25 * eq.CLOCK)) | \
-           ((t >= 1015 * eq.CLOCK) & (t <= 1030 * eq.CLOCK))
-    grid = np.union1d(counts, t[fine])
-    return grid, np.interp(grid, t, v)
-
-
-def characterise(corner: ch.Corner, jobs: int) -> dict:
-    from model.comparator import comparator_lag, comparator_noise
+def characterise(corner: ch.Corner, jobs: int, lat: int) -> dict:
+    from model.comparator import comparator_noise
+    from model.transistor_match import channel_lags
 
     corner.folder.mkdir(parents=True, exist_ok=True)
     netlist = corner.netlist
@@ -124,10 +121,10 @@ def characterise(corner: ch.Corner, jobs: int) -> dict:
     ramp = eq.ramp_from_samples(settled["t"], settled["v"])
 
     spectra = ch.noise(corner, settled["vg"], cf, units["cr"])
-    codes = LAG_LOW + LAG_MID + LAG_HIGH
-    lag_t, lag_v = comparator_ramp(settled["t"], settled["v"])
-    lag = comparator_lag(corner.folder / "comparator_lag", corner.header, netlist, corner.vdd,
-                         lag_t, lag_v, codes, jobs=jobs)
+    # the lag of the whole channel's comparator on ramp_core's own RAMP, with
+    # the shared bias and the channel's phase drivers
+    lag = channel_lags(corner.folder / "lag", corner.header, netlist, corner.vdd, settled["vg"],
+                       LAG_LOW + LAG_MID + LAG_HIGH, lat, jobs=jobs)
     comparator = comparator_noise(corner.folder / "comparator_noise", corner.header, netlist,
                                   corner.vdd)
     return dict(units=units, unit=unit, cr=cr, cf=cf, cq=cq, cg=cg, vg_start=vg_start,
@@ -137,9 +134,16 @@ def characterise(corner: ch.Corner, jobs: int) -> dict:
 def figures(c: dict, corner: ch.Corner, lat: int) -> tuple[dict, eq.Channel]:
     ramp, spectra, comp = c["ramp"], c["spectra"], c["comparator"]
     a = eq.loop_factor(ramp.span, spectra["sink_gm_over_i"], c["cf"], c["cg"])
-    lag = eq.Comparator(np.array(list(c["lag"])), np.array(list(c["lag"].values())))
-    channel = eq.Channel(ramp, lag, lat)
-    linearity = eq.linearity_figures(channel.transitions())
+    channel = eq.Channel(ramp, eq.Comparator.from_table(c["lag"]), lat)
+    levels = channel.transitions()
+    # the widths of codes 1 to 4 printed beside dnl_lsb
+    figures = eq.linearity_figures(levels)
+    linearity = {"inl_lsb": figures["inl_lsb"], "dnl_lsb": figures["dnl_lsb"],
+                 **eq.code_widths(levels), **figures}
+
+    # the places where the channel read a trip; the model takes the others as
+    # never tripping
+    tripped = {place: value for place, value in c["lag"].items() if value is not None}
 
     gain = comp["gain"]
     shape = lambda f: np.interp(f, comp["frequency"], gain) ** 2 / gain[0] ** 2   # noqa: E731
@@ -154,10 +158,11 @@ def figures(c: dict, corner: ch.Corner, lat: int) -> tuple[dict, eq.Channel]:
     out = {**linearity, "noise_lsb": terms.total}
     out.update({f"noise_{name}_lsb": value for name, value in terms.terms.items()})
     out.update({
-        "lag_low_clk": max(c["lag"][k] for k in LAG_LOW),
-        "lag_mid_clk": c["lag"][512],
-        "lag_high_clk": max(c["lag"][k] for k in LAG_HIGH),
-        "lag_spread_clk": max(c["lag"].values()) - min(c["lag"].values()),
+        "lag_low_clk": max(tripped[k] for k in LAG_LOW if k in tripped),
+        "lag_mid_clk": tripped[512.0],
+        "lag_high_clk": max(tripped[k] for k in LAG_HIGH if k in tripped),
+        "lag_spread_clk": max(tripped.values()) - min(tripped.values()),
+        "lag_no_trip_places": len(c["lag"]) - len(tripped),
         "model_loop_factor": a,
         "model_gm_over_i": spectra["sink_gm_over_i"],
         "model_span_mv": 1e3 * ramp.span,
@@ -181,7 +186,7 @@ def main() -> int:
     corner = corner_from_environment()
     jobs = int(os.environ.get("MODEL_JOBS", "2"))
     lat = logic_lat()
-    c = characterise(corner, jobs)
+    c = characterise(corner, jobs, lat)
     check_poly_noise(c["spectra"]["poly_noise_ratio"])
     out, channel = figures(c, corner, lat)
 
@@ -213,7 +218,7 @@ def save(path: Path, c: dict, out: dict, channel: eq.Channel) -> None:
     record = {
         "figures": out,
         "lat": channel.lat,
-        "lag": {str(k): v for k, v in c["lag"].items()},
+        "lag": {repr(float(k)): v for k, v in c["lag"].items()},
         "ramp_t": c["settled"]["t"].tolist(),
         "ramp_v": c["settled"]["v"].tolist(),
         "code_edges_v": levels.tolist(),

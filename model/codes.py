@@ -20,10 +20,7 @@ from model import equations as eq  # noqa: E402
 def channel_from_record(record: dict) -> eq.Channel:
     try:
         ramp = eq.ramp_from_samples(np.array(record["ramp_t"]), np.array(record["ramp_v"]))
-        lag = record["lag"]
-        comparator = eq.Comparator(np.array([int(code) for code in lag]),
-                                   np.array([float(value) for value in lag.values()]))
-        return eq.Channel(ramp, comparator, int(record["lat"]))
+        return eq.Channel(ramp, eq.Comparator.from_table(record["lag"]), int(record["lat"]))
     except (KeyError, TypeError, ValueError) as error:
         raise eq.ModelError(f"record is not a model corner: {error}") from None
 

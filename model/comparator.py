@@ -1,12 +1,12 @@
 # ----------------------------------------------------------------------------
 # comparator.py  comparator trip delay and stage 1 noise
 # ----------------------------------------------------------------------------
-"""Characterisation of the comparator for the channel model.
+"""Stage 1 noise of the comparator for the channel model.
 
-comparator_lag gives the trip delay of one comparator slice per code against
-the corner's transistor ramp, and comparator_noise gives the stage 1 noise
-density at X with the capacitances that scale it. Both run ngspice on the
-templates in model/decks with the corner's header and netlist.
+comparator_noise gives the stage 1 noise density at X with the capacitances
+that scale it, from ngspice on the template model/decks/comparator_noise.sp
+with the corner's header and netlist. The comparator's trip lag comes from
+the whole clock-free channel (model/transistor_match.py channel_lags).
 """
 
 import math
@@ -15,7 +15,6 @@ import resource
 import subprocess
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -26,29 +25,10 @@ from model import spice  # noqa: E402
 decks = Path(__file__).resolve().parent / "decks"
 ngspice = "ngspice"
 
-adc_codes = 1024
-period_counts = 1124
-default_codes = [1, 2, 3, 4, 6, 8, 12, 16, 20, 256, 512, 768,
-                 1003, 1008, 1012, 1016, 1019, 1020, 1021, 1022]
-
-# Period layout in counts: the deck starts at count 1073 of the period before
-# the first, and count c of the measured period falls at (1175 + c) clocks.
-first_ramp_offset = 51
-measured_offset = 1175
-ramp_first_count = -40
-ramp_last_count = 1073
-reset_counts = (1074, 1076)
-auto_zero_open_count = -10
-gated_from_count = -49
-
-fine_step = 10e-9
-fine_windows = [(-2, 25), (1015, 1030)]
-slices_per_deck = 5
 run_timeout_s = 1800
 
 noise_ac_hz = 100e3
 az_level_tolerance_v = 5e-3
-ramp_check_tolerance_v = 1e-6
 supply_tolerance_v = 1e-3
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -130,242 +110,6 @@ def read_columns(path, names):
     if not np.all(np.isfinite(table)):
         raise SimulationError(f"{path}: a value is not finite")
     return {name: table[:, index] for index, name in enumerate(names)}
-
-
-# ----------------------------------------------------------------------------
-# Ramp and crossings
-# ----------------------------------------------------------------------------
-
-def value_at(t, v, when):
-    """v linearly interpolated at time when, inside the samples."""
-    if not t[0] <= when <= t[-1]:
-        raise SimulationError(f"no sample around {when:.6g} s")
-    return float(np.interp(when, t, v))
-
-
-def rising_crossing(t, v, level, start):
-    """First time after start at which v rises through level.
-
-    v must be below level at start, so a waveform already past the level or
-    a falling edge gives no crossing.
-    """
-    if value_at(t, v, start) >= level:
-        raise SimulationError(f"the waveform is already at {level:.4g} V at {start:.6g} s")
-    after = np.nonzero((t > start) & (v >= level))[0]
-    if len(after) == 0:
-        raise SimulationError(f"the waveform never rises through {level:.4g} V after {start:.6g} s")
-    i = after[0]
-    t0, t1, v0, v1 = t[i - 1], t[i], v[i - 1], v[i]
-    if t0 < start:
-        t0, v0 = start, value_at(t, v, start)
-    return float(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
-
-
-def check_steps(t, start, stop, limit):
-    """Every time step between start and stop is at most limit."""
-    inside = t[(t >= start) & (t <= stop)]
-    if len(inside) < 2 or inside[0] - start > limit or stop - inside[-1] > limit:
-        raise SimulationError(f"no samples cover {start:.6g} to {stop:.6g} s")
-    largest = float(np.max(np.diff(inside)))
-    if largest > limit * (1 + 1e-6):
-        raise SimulationError(f"time step of {largest:.3g} s between {start:.6g} and "
-                              f"{stop:.6g} s, more than {limit:.3g} s")
-
-
-def check_ramp(ramp_t, ramp_v, clock):
-    """The ramp covers counts -40 to 1073, finely enough where it turns."""
-    ramp_t = np.asarray(ramp_t, dtype=float)
-    ramp_v = np.asarray(ramp_v, dtype=float)
-    if ramp_t.ndim != 1 or ramp_t.shape != ramp_v.shape or len(ramp_t) < 2:
-        raise SimulationError("ramp_t and ramp_v must be equal one-dimensional arrays")
-    if not (np.all(np.isfinite(ramp_t)) and np.all(np.isfinite(ramp_v))):
-        raise SimulationError("the ramp holds a value that is not finite")
-    if np.any(np.diff(ramp_t) <= 0):
-        raise SimulationError("ramp_t does not rise strictly")
-    slack = 1e-3 * fine_step
-    if ramp_t[0] > ramp_first_count * clock + slack or ramp_t[-1] < ramp_last_count * clock - slack:
-        raise SimulationError(f"the ramp must cover counts {ramp_first_count} to {ramp_last_count}")
-    check_steps(ramp_t, ramp_first_count * clock, ramp_last_count * clock, clock + slack)
-    for first, last in fine_windows:
-        check_steps(ramp_t, first * clock, last * clock, fine_step + slack)
-    return ramp_t, ramp_v
-
-
-def ramp_segment(ramp_t, ramp_v, clock):
-    """The ramp from count -40 to 1073 exactly, ends interpolated."""
-    first, last = ramp_first_count * clock, ramp_last_count * clock
-    inside = (ramp_t > first) & (ramp_t < last)
-    t = np.concatenate([[first], ramp_t[inside], [last]])
-    v = np.concatenate([[np.interp(first, ramp_t, ramp_v)], ramp_v[inside],
-                        [np.interp(last, ramp_t, ramp_v)]])
-    return t, v
-
-
-def ramp_points(ramp_t, ramp_v, clock):
-    """PWL corners of the ramp source over the whole run, deck time from 0."""
-    t, v = ramp_segment(ramp_t, ramp_v, clock)
-    start, end = v[0], v[-1]
-    fall_start, fall_end = (count - period_counts for count in reset_counts)
-    points = [(0.0, end)]
-    for offset in (first_ramp_offset, measured_offset):
-        points += [((offset + fall_start) * clock, end), ((offset + fall_end) * clock, start)]
-        points += list(zip(t + offset * clock, v))
-    return points
-
-
-def pwl_lines(points, per_line=4):
-    """PWL pairs as continuation lines."""
-    pairs = [f"{t:.12e} {v:.9e}" for t, v in points]
-    return "\n".join("+ " + "  ".join(pairs[i:i + per_line]) for i in range(0, len(pairs), per_line))
-
-
-def crossing_target(ramp_t, ramp_v, clock, vin, vref_init):
-    """The ramp level at which an ideal comparator trips and the time the
-    ramp first reaches it after az1 opens."""
-    t, v = ramp_segment(ramp_t, ramp_v, clock)
-    held = value_at(t, v, auto_zero_open_count * clock)
-    level = held + (vin - vref_init)
-    return level, rising_crossing(t, v, level, auto_zero_open_count * clock)
-
-
-# ----------------------------------------------------------------------------
-# Trip delay
-# ----------------------------------------------------------------------------
-
-def input_voltage(code, vref_init, vref_last):
-    return vref_init + (code + 0.5) * (vref_last - vref_init) / adc_codes
-
-
-def trip_delay(time_s, comp, decision, ramp_t, ramp_v, vin, vref_init, vdd, clock):
-    """Delay in clocks of the first rise of COMP after count 0 behind the
-    ramp's ideal crossing.
-
-    time_s counts from count 0 of the measured period. decision is the node
-    that drives the output gate (high until the comparator decides), so a
-    comparator that has tripped before count 0 is caught although its gate
-    holds COMP low until then.
-    """
-    half = vdd / 2
-    gated = (time_s >= gated_from_count * clock) & (time_s <= 0)
-    if not np.any(gated):
-        raise SimulationError("no samples in the gated window")
-    if np.max(comp[gated]) >= half or value_at(time_s, comp, 0.0) >= half:
-        raise SimulationError("COMP rose while gated, before count 0")
-    if value_at(time_s, decision, 0.0) <= half:
-        raise SimulationError("the comparator had tripped before count 0")
-    if time_s[-1] < ramp_last_count * clock:
-        raise SimulationError("the run ends before the gate closes")
-    enabled = time_s <= (ramp_last_count + 1) * clock
-    t_comp = rising_crossing(time_s[enabled], comp[enabled], half, 0.0)
-    _, t_x = crossing_target(ramp_t, ramp_v, clock, vin, vref_init)
-    return (t_comp - t_x) / clock
-
-
-def slice_lines(codes, vref_init, vref_last):
-    lines = []
-    for code in codes:
-        lines.append(f"Vin_c{code} in_c{code}_s 0 {input_voltage(code, vref_init, vref_last):.9f}")
-        lines.append(f"XC{code} in_c{code}_s ramp_s init_s last_s comp_c{code} sample sample_b "
-                     f"hold hold_b\n+ az1 az1_b az2 az2_b en en_b on off avdd slice")
-    return "\n".join(lines)
-
-
-def slice_vectors(code, decision="xstage2.stage3"):
-    return [f"v(comp_c{code})", f"v(xc{code}.xcmp.{decision})"]
-
-
-def decision_net(netlist):
-    """Stage 3's output as a deck reaches it in this netlist's comparator."""
-    try:
-        text = Path(netlist).read_text()
-    except OSError as error:
-        raise SimulationError(f"{netlist}: {error.strerror}") from None
-    return spice.inner_net(text, "comparator", "xstage2.stage3")
-
-
-def lag_deck(header, netlist, codes, points, vref_init, vref_last, clock, decision="xstage2.stage3"):
-    vectors = [vector for code in codes for vector in slice_vectors(code, decision)]
-    return fill((decks / "comparator_lag.sp").read_text(), {
-        "HEADER":    Path(header).resolve(),
-        "NETLIST":   Path(netlist).resolve(),
-        "CLOCK":     f"{clock:.9e}",
-        "VREF_INIT": f"{vref_init:.9f}",
-        "VREF_LAST": f"{vref_last:.9f}",
-        "RAMP":      pwl_lines(points),
-        "SLICES":    slice_lines(codes, vref_init, vref_last),
-        "VECTORS":   " ".join(["v(avdd)", *vectors]),
-        "STOP":      f"{(measured_offset + ramp_last_count + 1) * clock:.9e}",
-        "DATA":      "lag.txt",
-    })
-
-
-def split(codes, jobs):
-    """Codes dealt over decks of at most slices_per_deck, at least one deck a job."""
-    count = min(len(codes), max(jobs, math.ceil(len(codes) / slices_per_deck)))
-    return [codes[i::count] for i in range(count)]
-
-
-def lag_delays(folder, codes, ramp_t, ramp_v, vref_init, vref_last, vdd, clock,
-               decision="xstage2.stage3"):
-    """Delays of the codes of one finished run."""
-    names = ["time", "v(ramp_s)", "v(avdd)",
-             *[vector for code in codes for vector in slice_vectors(code, decision)]]
-    columns = read_columns(folder / "lag.txt", names)
-    time_s = columns["time"] - measured_offset * clock
-    if abs(columns["v(avdd)"][0] - vdd) > supply_tolerance_v:
-        raise SimulationError(f"{folder}: the deck ran at {columns['v(avdd)'][0]:.4g} V, not {vdd:.4g} V")
-    check_steps(time_s, -2 * clock, ramp_last_count * clock, fine_step)
-    delays = {}
-    for code in codes:
-        vin = input_voltage(code, vref_init, vref_last)
-        level, t_x = crossing_target(ramp_t, ramp_v, clock, vin, vref_init)
-        if abs(value_at(time_s, columns["v(ramp_s)"], t_x) - level) > ramp_check_tolerance_v:
-            raise SimulationError(f"{folder}: the simulated ramp misses the crossing of code {code}")
-        comp, stage3 = (columns[vector] for vector in slice_vectors(code, decision))
-        try:
-            delays[code] = trip_delay(time_s, comp, stage3, ramp_t, ramp_v, vin, vref_init, vdd, clock)
-        except SimulationError as error:
-            raise SimulationError(f"{folder}: code {code}: {error}") from None
-    return delays
-
-
-def comparator_lag(workdir: Path, header: Path, netlist: Path, vdd: float,
-                   ramp_t: np.ndarray, ramp_v: np.ndarray, codes: list[int],
-                   vref_init: float = 0.4, vref_last: float = 1.4, clock: float = 50e-9,
-                   jobs: int = 2) -> dict[int, float]:
-    """Trip delay in clocks of each code against the corner's ramp.
-
-    One comparator slice with its own bias is simulated per code, with
-    Vin = vref_init + (code + 0.5) LSB, through one auto-zero and ramp before
-    the measured one. The delay is (t_comp - t_x)/clock, with t_comp the
-    first rise of COMP through vdd/2 after count 0 and t_x the time the ramp
-    source first reaches its level at count -10 plus Vin - vref_init.
-    """
-    codes = [int(code) for code in codes]
-    if not codes or len(set(codes)) != len(codes) or not all(0 <= code < adc_codes for code in codes):
-        raise SimulationError("codes must be distinct, from 0 to 1023")
-    if jobs < 1:
-        raise SimulationError("jobs must be at least 1")
-    ramp_t, ramp_v = check_ramp(ramp_t, ramp_v, clock)
-    points = ramp_points(ramp_t, ramp_v, clock)
-    groups = split(codes, jobs)
-    workdir = Path(workdir)
-    decision = decision_net(netlist)
-
-    def run(index):
-        folder = workdir / f"lag_{index + 1}"
-        (folder / "lag.txt").unlink(missing_ok=True)
-        run_deck(folder, lag_deck(header, netlist, groups[index], points, vref_init, vref_last, clock,
-                                  decision))
-        return lag_delays(folder, groups[index], ramp_t, ramp_v, vref_init, vref_last, vdd, clock,
-                          decision)
-
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        results = list(pool.map(run, range(len(groups))))
-    delays = {}
-    for result in results:
-        delays |= result
-    return {code: delays[code] for code in codes}
 
 
 # ----------------------------------------------------------------------------
@@ -478,56 +222,33 @@ def comparator_noise(workdir: Path, header: Path, netlist: Path, vdd: float,
 # Command line
 # ----------------------------------------------------------------------------
 
-def straight_ramp(clock, start=0.4035, span=1.0):
-    """A ramp from start at count 0 rising span over 1024 counts, held either side."""
-    counts = np.concatenate([np.arange(ramp_first_count, -2),
-                             np.arange(-2, 25, fine_step / clock / 2),
-                             np.arange(25, 1015),
-                             np.arange(1015, 1030, fine_step / clock / 2),
-                             np.arange(1030, ramp_last_count + 1)])
-    counts = np.unique(np.round(counts, 9))
-    return counts * clock, start + span * np.clip(counts, 0, adc_codes) / adc_codes
-
-
 def child_cpu_s():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
 
 
 def main(arguments):
-    """python3 model/comparator.py CORNER_FOLDER WORKDIR [lag|noise]...
+    """python3 model/comparator.py CORNER_FOLDER WORKDIR
 
-    CORNER_FOLDER holds header.spice and cells.spice. The straight ramp of
-    straight_ramp stands in for the corner's transistor ramp.
+    CORNER_FOLDER holds header.spice and cells.spice.
     """
-    if len(arguments) < 2:
-        raise SimulationError("usage: comparator.py CORNER_FOLDER WORKDIR [lag|noise]...")
+    if len(arguments) != 2:
+        raise SimulationError("usage: comparator.py CORNER_FOLDER WORKDIR")
     corner, workdir = Path(arguments[0]), Path(arguments[1])
-    parts = arguments[2:] or ["lag", "noise"]
     header, netlist = corner / "header.spice", corner / "cells.spice"
     match = re.search(r"^\s*\.param\s+vdd\s*=\s*(" + NUMBER + ")", header.read_text(), re.MULTILINE)
     if not match:
         raise SimulationError(f"{header}: no .param vdd")
     vdd = float(match[1])
-    clock = 50e-9
-    if "lag" in parts:
-        cpu, wall = child_cpu_s(), time.time()
-        ramp_t, ramp_v = straight_ramp(clock)
-        delays = comparator_lag(workdir, header, netlist, vdd, ramp_t, ramp_v, default_codes)
-        for code, delay in delays.items():
-            print(f"delay_code{code}_clk = {delay:.4f}")
-        print(f"lag_cpu_s = {child_cpu_s() - cpu:.1f}")
-        print(f"lag_wall_s = {time.time() - wall:.1f}")
-    if "noise" in parts:
-        cpu, wall = child_cpu_s(), time.time()
-        noise = comparator_noise(workdir, header, netlist, vdd)
-        for label, hz in (("1khz", 1e3), ("20khz", 20e3), ("1mhz", 1e6)):
-            density = math.sqrt(np.interp(math.log(hz), np.log(noise["frequency"]), noise["input_psd"]))
-            print(f"noise_{label}_nv = {1e9 * density:.2f}")
-        for name in ("cx_farad", "c1_farad", "c2_farad"):
-            print(f"{name[:2]}_ff = {1e15 * noise[name]:.2f}")
-        print(f"noise_cpu_s = {child_cpu_s() - cpu:.1f}")
-        print(f"noise_wall_s = {time.time() - wall:.1f}")
+    cpu, wall = child_cpu_s(), time.time()
+    noise = comparator_noise(workdir, header, netlist, vdd)
+    for label, hz in (("1khz", 1e3), ("20khz", 20e3), ("1mhz", 1e6)):
+        density = math.sqrt(np.interp(math.log(hz), np.log(noise["frequency"]), noise["input_psd"]))
+        print(f"noise_{label}_nv = {1e9 * density:.2f}")
+    for name in ("cx_farad", "c1_farad", "c2_farad"):
+        print(f"{name[:2]}_ff = {1e15 * noise[name]:.2f}")
+    print(f"noise_cpu_s = {child_cpu_s() - cpu:.1f}")
+    print(f"noise_wall_s = {time.time() - wall:.1f}")
     return 0
 
 

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 from dataclasses import dataclass, field
+from functools import cached_property
 
 import numpy as np
 
@@ -55,14 +56,20 @@ class Ramp:
                          np.interp(t, self.end_t, self.end_v), 0.0)
         return np.where(t < self.start_t[0], self.hold, v)
 
-    def time_at(self, level: float) -> float:
-        """First time the ramp reaches a level; inf if it never does."""
+    @cached_property
+    def samples(self) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
+        """The ramp every CLOCK / 20 from its sampled start to its sampled
+        end, and the highest level it has reached by each sample."""
         grid = np.arange(self.start_t[0], self.end_t[-1], CLOCK / 20)
         values = self(grid)
-        above = np.nonzero(values >= level)[0]
-        if len(above) == 0:
+        return grid, values, np.maximum.accumulate(values)
+
+    def time_at(self, level: float) -> float:
+        """First time the ramp reaches a level; inf if it never does."""
+        grid, values, reached = self.samples
+        i = int(np.searchsorted(reached, level, side="left"))
+        if i == len(grid):
             return np.inf
-        i = above[0]
         if i == 0:
             return float(grid[0])
         fraction = (level - values[i - 1]) / (values[i] - values[i - 1])
@@ -133,21 +140,40 @@ def stable(a: float) -> None:
 
 @dataclass
 class Comparator:
-    """Trip lag in clocks against code, between characterised codes."""
-    codes: np.ndarray
+    """Trip lag in clocks against the input's place above VREF_INIT in LSB,
+    between characterised places. From never_from up the channel read no
+    trip, so those inputs never trip."""
+    places: np.ndarray
     lag: np.ndarray
+    never_from: float = np.inf
 
     def __post_init__(self):
-        order = np.argsort(self.codes)
-        self.codes = np.asarray(self.codes, dtype=float)[order]
+        order = np.argsort(self.places)
+        self.places = np.asarray(self.places, dtype=float)[order]
         self.lag = np.asarray(self.lag, dtype=float)[order]
-        if len(self.codes) < 2 or np.any(np.diff(self.codes) == 0):
-            raise ModelError("comparator lag needs two or more distinct codes")
-        if not np.all(np.isfinite(self.lag)):
+        if len(self.places) < 2 or np.any(np.diff(self.places) == 0):
+            raise ModelError("comparator lag needs two or more distinct places")
+        if not np.all(np.isfinite(self.lag)) or not np.all(np.isfinite(self.places)):
             raise ModelError("comparator lag is not finite")
+        if self.never_from <= self.places[-1]:
+            raise ModelError(f"the channel tripped at {self.places[-1]:g} LSB, above "
+                             f"{self.never_from:g} LSB where it read no trip")
 
-    def __call__(self, code):
-        return np.interp(code, self.codes, self.lag)
+    @classmethod
+    def from_table(cls, table: dict) -> "Comparator":
+        """From {place: lag in clocks, or None where the channel read no trip}."""
+        tripped = {float(place): lag for place, lag in table.items() if lag is not None}
+        silent = [float(place) for place, lag in table.items() if lag is None]
+        return cls(np.array(list(tripped)), np.array([float(lag) for lag in tripped.values()]),
+                   min(silent, default=np.inf))
+
+    def __call__(self, place):
+        lag = np.interp(place, self.places, self.lag)
+        return np.where(np.asarray(place) >= self.never_from, np.inf, lag)
+
+
+EDGE_TOLERANCE_LSB = 1e-7
+EDGE_BRACKET_LSB = 30
 
 
 @dataclass
@@ -157,11 +183,14 @@ class Channel:
     lat: int
     vref_init: float = VREF_INIT
 
+    def place(self, vin: float) -> float:
+        """The input's distance above VREF_INIT in LSB of a 1 V span."""
+        return (vin - self.vref_init) * RAMP_COUNTS
+
     def trip_time(self, vin: float) -> float:
         """COMP rises when the ramp has risen by vin - VREF_INIT, plus the lag."""
         t_cross = self.ramp.time_at(self.ramp.hold + vin - self.vref_init)
-        ideal = (vin - self.vref_init) * RAMP_COUNTS
-        return t_cross + self.comparator(ideal) * CLOCK
+        return t_cross + self.comparator(self.place(vin)) * CLOCK
 
     def code(self, vin: float) -> int:
         """First count k with synchronised COMP high is j + 2; CODE = k - LAT."""
@@ -173,14 +202,45 @@ class Channel:
             return CODE_MAX
         return int(np.clip(j + 2 - self.lat, 0, CODE_MAX))
 
+    def edge(self, c: int) -> float:
+        """Input at which COMP meets the edge that ends count c + LAT - 3.
+
+        The lag depends on the input, so the trip time of an input, its
+        ramp crossing plus the lag at its place, is bisected against the
+        edge between inputs 30 LSB either side of place c. Near the top the
+        lag grows by several clocks an LSB where the ramp stops, which a
+        bisection follows and a fixed-point iteration would not.
+        """
+        t_edge = (c + self.lat - 2) * CLOCK
+        low, high = c - EDGE_BRACKET_LSB, c + EDGE_BRACKET_LSB
+
+        def late(place):
+            return self.trip_time(self.vref_init + place / RAMP_COUNTS) >= t_edge
+
+        if late(low) or not late(high):
+            raise ModelError(f"code edge {c} lies outside {EDGE_BRACKET_LSB} LSB of its place")
+        while high - low > EDGE_TOLERANCE_LSB:
+            middle = 0.5 * (low + high)
+            if late(middle):
+                high = middle
+            else:
+                low = middle
+        return self.vref_init + high / RAMP_COUNTS
+
     def transitions(self) -> np.ndarray:
-        """Input of each code edge c = 1 to 1023, where COMP meets the edge
-        that ends count c + LAT - 3."""
-        levels = np.empty(CODE_MAX)
-        for c in range(1, CODE_MAX + 1):
-            t_cross = (c + self.lat - 2 - self.comparator(c)) * CLOCK
-            levels[c - 1] = self.vref_init + float(self.ramp(t_cross)) - self.ramp.hold
-        return levels
+        """Input of each code edge c = 1 to 1023."""
+        return np.array([self.edge(c) for c in range(1, CODE_MAX + 1)])
+
+
+def code_widths(levels: np.ndarray, codes=(1, 2, 3, 4)) -> dict[str, float]:
+    """Width in LSB of a 1 V span of each code, from its two edges (edge c at levels[c - 1])."""
+    levels = np.asarray(levels, dtype=float)
+    out = {}
+    for c in codes:
+        if not 1 <= c < len(levels):
+            raise ModelError(f"code {c} has no two edges")
+        out[f"code_width_{c}_lsb"] = float((levels[c] - levels[c - 1]) * RAMP_COUNTS)
+    return out
 
 
 def linearity(levels: np.ndarray) -> tuple[np.ndarray, np.ndarray]:

@@ -23,9 +23,10 @@ ROOT = Path(__file__).resolve().parents[1]
 TEMPLATE = ROOT / "model" / "decks" / "match.sp"
 PHASE_DRIVER = ROOT / "cells" / "phase_driver.spice"
 CHANNEL = ROOT / "cells" / "adc_channel.spice"
+LOGIC = ROOT / "rtl" / "adc_ctrl.sv"
 
-# count table of rtl/adc_ctrl.sv
 PERIOD = 1124
+RAMP_STOP = 1024
 RESULT = 1074
 LAST_READ = 1073
 SYNC_LAG = 2
@@ -35,9 +36,11 @@ ADC_CODES = 1024
 # levels read from the run
 END_COUNT = 1070
 SHARED_COUNT = 1123
+AZ_OPEN = -10                   # az1 opens, which freezes X against RAMP
 
 # time points
 START_FROM, START_TO = -2, 26
+FINE_FROM = -20
 TRIP_LAG, TRIP_SPAN = 3, 10
 TRIP_LOOKBACK = 4
 FINE_STEP_S = 10e-9
@@ -48,10 +51,135 @@ RUN_VALUES = ["t0_s", "clock_s", "tend_s", "vdd_v"]
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 LINE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})(?:\s|$)")
 PLACEHOLDER = re.compile(r"@([A-Z_]+)@")
+LOCALPARAM = re.compile(r"^\s*localparam\s+int\s+(\w+)\s*=\s*(\d+)\s*;", re.MULTILINE)
+PHASES = ["ramp_on", "ramp_rst", "p_track", "q_track", "p_ref", "q_share", "q_hold", "preset",
+          "az1", "az2", "sample", "hold_ref", "sel_init", "sel_last", "comp_en"]
 
 
 class MatchError(Exception):
     """A run failed or its output can't be read, so no code is given."""
+
+
+# ----------------------------------------------------------------------------
+# Sequence
+# ----------------------------------------------------------------------------
+
+TABLE_NAMES = ["PERIOD", "RAMP_STOP", "Q_TRACK_ON", "P_TRACK_ON", "Q_TRACK_OFF", "P_TRACK_OFF",
+               "RESULT", "SAMPLE_ON", "Q_SHARE_OFF", "P_REF_OFF", "RAMP_RST_OFF", "AZ1_OFF",
+               "AZ2_OFF", "SAMPLE_OFF", "HOLD_REF_ON"]
+
+
+def count_table(text):
+    """The counts of the sequence, as the logic's localparams give them."""
+    found = {}
+    for name, value in LOCALPARAM.findall(text):
+        if name in found:
+            raise MatchError(f"count {name} is given twice in the logic")
+        found[name] = int(value)
+    missing = [name for name in TABLE_NAMES if name not in found]
+    if missing:
+        raise MatchError(f"the logic gives no {', '.join(missing)}")
+    table = {name: found[name] for name in TABLE_NAMES}
+    if (table["PERIOD"], table["RAMP_STOP"], table["RESULT"]) != (PERIOD, RAMP_STOP, RESULT):
+        raise MatchError("the logic's period, ramp stop or result count is not the reader's")
+    return table
+
+
+def phase_edges(ramps, table):
+    """Level at the start and (period, count, level) edges of every phase for
+    a release at count 1074 of period 0 and ramps 1 to ramps, TEST low.
+
+    Period p ends with the window that samples the input of ramp p + 1, and
+    period ramps ends with the closing of the reset set at its result count.
+    """
+    if ramps < 1:
+        raise MatchError("a run needs one ramp or more")
+    start = {phase: 0 for phase in PHASES}
+    for phase in ("preset", "ramp_rst", "p_ref", "q_share", "az1", "az2"):
+        start[phase] = 1
+    edges = {phase: [] for phase in PHASES}
+
+    def pulse(phase, period, on, off):
+        edges[phase] += [(period, table[on], 1), (period, table[off], 0)]
+
+    edges["preset"].append((0, table["RESULT"], 0))
+    for period in range(ramps + 1):
+        later = period > 0
+        last = period == ramps
+        for phase, off in (("ramp_rst", "RAMP_RST_OFF"), ("p_ref", "P_REF_OFF"),
+                           ("az1", "AZ1_OFF"), ("az2", "AZ2_OFF")):
+            if later:
+                edges[phase].append((period, table["RESULT"], 1))
+            if not last:
+                edges[phase].append((period, table[off], 0))
+        if later:
+            edges["q_hold"].append((period, table["RESULT"], 0))
+            edges["hold_ref"].append((period, table["RESULT"], 0))
+        if last:
+            break
+        if later:
+            pulse("q_share", period, "SAMPLE_ON", "Q_SHARE_OFF")
+        else:
+            edges["q_share"].append((0, table["Q_SHARE_OFF"], 0))
+        edges["q_hold"].append((period, table["P_REF_OFF"], 1))
+        pulse("sample", period, "SAMPLE_ON", "SAMPLE_OFF")
+        edges["hold_ref"].append((period, table["HOLD_REF_ON"], 1))
+
+        ramp = period + 1
+        edges["ramp_on"] += [(ramp, 0, 1), (ramp, table["RAMP_STOP"], 0)]
+        pulse("q_track", ramp, "Q_TRACK_ON", "Q_TRACK_OFF")
+        pulse("p_track", ramp, "P_TRACK_ON", "P_TRACK_OFF")
+        edges["comp_en"] += [(ramp, 0, 1), (ramp, table["RESULT"], 0)]
+    for phase in PHASES:
+        edges[phase].sort()
+    return start, edges
+
+
+def phase_lines(ramps, table):
+    """PWL sources of every phase at logic level, before the 1 kOhm into the drivers."""
+    start, edges = phase_edges(ramps, table)
+    lines = []
+    for phase in PHASES:
+        level = start[phase]
+        name = f"{phase}_l"
+        if not edges[phase]:
+            lines.append(f"V{name:<10} {name:<10} 0 {'{h}' if level else 0}")
+            continue
+        points = [f"0 {'{h}' if level else 0}"]
+        for period, count, new in edges[phase]:
+            if new == level:
+                raise MatchError(f"{phase} is set to {new} twice in a row")
+            points.append(f"{{ton({period},{count})}} {'{h}' if level else 0}")
+            points.append(f"{{ton({period},{count})+edge}} {'{h}' if new else 0}")
+            level = new
+        rows = [points[i:i + 4] for i in range(0, len(points), 4)]
+        text = f"V{name:<10} {name:<10} 0 PWL({' '.join(rows[0])}"
+        for row in rows[1:]:
+            text += "\n+ " + " ".join(row)
+        lines.append(text + ")")
+    return "\n".join(lines)
+
+
+def input_lines(inputs):
+    """PWL points of VIN: the input of ramp r from half a count after the result of ramp r - 1."""
+    if not inputs:
+        raise MatchError("no input to convert")
+    points = [f"+ 0 {inputs[0]:.9g}"]
+    for ramp, (before, after) in enumerate(zip(inputs, inputs[1:]), 1):
+        step = f"tc({ramp},{RESULT}.5)"
+        points.append(f"+ {{{step}}} {before:.9g} {{{step}+edge}} {after:.9g}")
+    return "\n".join(points)
+
+
+def fine_lines(windows):
+    """Pulse trains whose corners hold the time step near 10 ns over each window."""
+    lines = []
+    for index, (ramp, first, last) in enumerate(windows, 1):
+        node = f"fine{index}"
+        lines.append(f"V{node} {node} 0 PULSE(0 1 {{tc({ramp},{first})}} {{0.3*T}} {{0.3*T}} "
+                     f"{{0.2*T}} {{T}} {last - first + 1})")
+        lines.append(f"R{node} {node} 0 1meg")
+    return "\n".join(lines)
 
 
 # ----------------------------------------------------------------------------
@@ -86,7 +214,10 @@ def trip_window(vin, vref_init, vref_last):
     if lsb <= 0:
         raise MatchError("VREF_LAST is not above VREF_INIT")
     centre = min(max(math.floor((vin - vref_init) / lsb) + TRIP_LAG, 0), RESULT)
-    return max(centre - TRIP_SPAN, START_FROM), min(centre + TRIP_SPAN, RESULT)
+    last = centre + TRIP_SPAN
+    # an input that the ramp reaches only as it stops can trip many counts
+    # later, so the window then runs to the result
+    return max(centre - TRIP_SPAN, START_FROM), RESULT if last >= RAMP_STOP else last
 
 
 def input_for_code(code, vref_init=0.4, vref_last=1.4):
@@ -214,8 +345,8 @@ def read_waves(path):
     return {name: data[:, column] for column, name in enumerate(WAVE_COLUMNS)}
 
 
-def read_run(folder, vdd, lat):
-    """Both ramps of one finished run folder."""
+def read_run(folder, vdd, lat, ramps=2):
+    """Every ramp of one finished run folder."""
     folder = Path(folder)
     log = folder / "run.log"
     if not log.is_file():
@@ -231,8 +362,8 @@ def read_run(folder, vdd, lat):
         raise MatchError(f"the run stopped at {waves['time'][-1]:.6g} s of {values['tend_s']:.6g} s")
     check_step(waves["time"], waves["time"][0], waves["time"][-1], values["clock_s"], "the run")
 
-    result = {}
-    for ramp in (1, 2):
+    result = {"waves": waves, "t0_s": values["t0_s"], "clock_s": values["clock_s"]}
+    for ramp in range(1, ramps + 1):
         reading = ramp_reading(waves, ramp, values["t0_s"], values["clock_s"], vdd, lat)
         result |= {
             f"k{ramp}":          reading["k"],
@@ -242,6 +373,73 @@ def read_run(folder, vdd, lat):
             f"vg{ramp}":         reading["vg"],
         }
     return result
+
+
+# ----------------------------------------------------------------------------
+# Comparator lag against the run's own ramp
+# ----------------------------------------------------------------------------
+
+def ramp_crossing(time, ramp_v, t_start, clock, rise):
+    """Time in clocks from count 0 at which RAMP first reaches its level at
+    az1 opening plus rise, searched from count START_FROM on; None if it
+    never does."""
+    held = value_at(time, ramp_v, t_start + AZ_OPEN * clock)
+    level = held + rise
+    t_from = t_start + START_FROM * clock
+    if value_at(time, ramp_v, t_from) >= level:
+        raise MatchError(f"RAMP is already {1e3 * rise:.3f} mV above its held level at count {START_FROM}")
+    above = (time > t_from) & (ramp_v >= level)
+    if not above.any():
+        return None
+    i = int(np.argmax(above))
+    t_low, v_low = (time[i - 1], ramp_v[i - 1]) if time[i - 1] >= t_from else \
+        (t_from, value_at(time, ramp_v, t_from))
+    crossing = t_low + (level - v_low) * (time[i] - t_low) / (ramp_v[i] - v_low)
+    return float((crossing - t_start) / clock)
+
+
+def ramp_lag(run, ramp, vin, vref_init):
+    """Clocks from RAMP's crossing of the input to the rise of COMP in one
+    ramp; None where the logic would read no trip."""
+    waves, clock = run["waves"], run["clock_s"]
+    t_start = run["t0_s"] + ramp * PERIOD * clock
+    check_step(waves["time"], t_start + AZ_OPEN * clock - FINE_STEP_S, t_start + AZ_OPEN * clock,
+               FINE_STEP_S, f"az1 opening of ramp {ramp}")
+    crossing = ramp_crossing(waves["time"], waves["v(xadc.ramp)"], t_start, clock, vin - vref_init)
+    trip = run[f"t_comp{ramp}_clk"]
+    if trip is None:
+        return None
+    if crossing is None:
+        raise MatchError(f"COMP rose in ramp {ramp}, but RAMP never reached the input")
+    return trip - crossing
+
+
+def channel_edges(trips, lat, codes):
+    """Input place (LSB above VREF_INIT) of each code edge c, from trip times.
+
+    trips maps input places to the clocks from count 0 to the rise of COMP
+    (None for no trip). Edge c lies where the trip reaches c + LAT - 2
+    clocks, the edge that ends count c + LAT - 3; it is interpolated between
+    the two neighbouring places whose trips straddle it, and an edge that
+    no neighbouring pair straddles, or that a missing trip hides, fails.
+    """
+    places = sorted(trips)
+    edges = {}
+    for c in codes:
+        target = c + lat - SYNC_LAG
+        found = None
+        for low, high in zip(places, places[1:]):
+            t_low, t_high = trips[low], trips[high]
+            if t_low is None or t_high is None:
+                continue
+            if t_low < target <= t_high:
+                if found is not None:
+                    raise MatchError(f"edge {c} is straddled twice, the trips do not rise")
+                found = low + (target - t_low) * (high - low) / (t_high - t_low)
+        if found is None:
+            raise MatchError(f"no two neighbouring inputs straddle edge {c}")
+        edges[c] = found
+    return edges
 
 
 # ----------------------------------------------------------------------------
@@ -260,8 +458,14 @@ def fill_template(template, fields):
     return PLACEHOLDER.sub(lambda match: str(fields[match[1]]), template)
 
 
-def write_deck(folder, header, netlist, vin, vpreset, vref_init, vref_last, clock):
-    trip_from, trip_to = trip_window(vin, vref_init, vref_last)
+def write_deck(folder, header, netlist, inputs, vpreset, vref_init, vref_last, clock):
+    """Deck converting inputs[r - 1] in ramp r, with fine steps where each is read."""
+    table = count_table(LOGIC.read_text())
+    windows = []
+    for ramp, vin in enumerate(inputs, 1):
+        windows.append((ramp, FINE_FROM, START_TO - 1))
+        trip_from, trip_to = trip_window(vin, vref_init, vref_last)
+        windows.append((ramp, max(trip_from, START_TO), trip_to))
     fields = {
         "HEADER":       Path(header).resolve(),
         "NETLIST":      Path(netlist).resolve(),
@@ -271,9 +475,10 @@ def write_deck(folder, header, netlist, vin, vpreset, vref_init, vref_last, cloc
         "VREF_INIT":    f"{vref_init:.9g}",
         "VREF_LAST":    f"{vref_last:.9g}",
         "VPRESET":      f"{vpreset:.9g}",
-        "VIN":          f"{vin:.9g}",
-        "TRIP_FROM":    trip_from,
-        "TRIP_TO":      trip_to,
+        "VIN":          input_lines(inputs),
+        "PHASES":       phase_lines(len(inputs), table),
+        "FINE":         fine_lines([window for window in windows if window[2] >= window[1]]),
+        "RAMPS":        len(inputs),
     }
     deck = Path(folder) / "deck.sp"
     deck.write_text(fill_template(TEMPLATE.read_text(), fields))
@@ -311,6 +516,21 @@ def run_ngspice(folder, program="ngspice", timeout=1800):
     return usage.ru_utime + usage.ru_stime
 
 
+def run_inputs(folder, header, netlist, vdd, vpreset, inputs, lat, vref_init, vref_last, clock):
+    """One run converting inputs in turn; its reading and CPU seconds."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    write_deck(folder, header, netlist, inputs, vpreset, vref_init, vref_last, clock)
+    cpu = run_ngspice(folder)
+    return read_run(folder, vdd, lat, len(inputs)), cpu
+
+
+def check_files(*paths):
+    for path in paths:
+        if not Path(path).is_file():
+            raise MatchError(f"{path}: no such file")
+
+
 def transistor_codes(workdir: Path, header: Path, netlist: Path, vdd: float, vg_settled: float,
                      inputs: list[float], lat: int, vref_init: float = 0.4, vref_last: float = 1.4,
                      clock: float = 50e-9, jobs: int = 2) -> list[dict]:
@@ -322,21 +542,50 @@ def transistor_codes(workdir: Path, header: Path, netlist: Path, vdd: float, vg_
         raise MatchError("no input to convert")
     if jobs < 1:
         raise MatchError("jobs must be at least 1")
-    for path in (header, netlist):
-        if not Path(path).is_file():
-            raise MatchError(f"{path}: no such file")
+    check_files(header, netlist)
     workdir = Path(workdir)
 
     def convert(index, vin):
-        folder = workdir / f"input{index:02d}"
-        folder.mkdir(parents=True, exist_ok=True)
-        write_deck(folder, header, netlist, vin, vg_settled, vref_init, vref_last, clock)
-        cpu = run_ngspice(folder)
-        return {"vin": vin, **read_run(folder, vdd, lat), "cpu_s": cpu}
+        run, cpu = run_inputs(workdir / f"input{index:02d}", header, netlist, vdd, vg_settled,
+                              [vin, vin], lat, vref_init, vref_last, clock)
+        keys = [f"{name}{ramp}" for ramp in (1, 2) for name in ("k", "code", "vend", "vg")]
+        keys += ["t_comp1_clk", "t_comp2_clk"]
+        return {"vin": vin, **{key: run[key] for key in keys}, "cpu_s": cpu}
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = [pool.submit(convert, index, vin) for index, vin in enumerate(inputs)]
         return [future.result() for future in futures]
+
+
+def channel_lags(workdir: Path, header: Path, netlist: Path, vdd: float, vg_settled: float,
+                 positions: list[float], lat: int, vref_init: float = 0.4, vref_last: float = 1.4,
+                 clock: float = 50e-9, jobs: int = 2) -> dict[float, float]:
+    """Comparator lag in clocks at inputs positions LSB above vref_init,
+    None at a position where the logic would read no trip.
+
+    Each position is converted twice in one run and read from the second
+    ramp, whose auto-zero follows a conversion as in steady operation. The
+    lag runs from the first time the run's own RAMP reaches its level at az1
+    opening plus the input's distance from vref_init to the rise of COMP.
+    """
+    positions = [float(position) for position in positions]
+    if not positions or len(set(positions)) != len(positions):
+        raise MatchError("lag positions must be given and distinct")
+    if jobs < 1:
+        raise MatchError("jobs must be at least 1")
+    check_files(header, netlist)
+    lsb = (vref_last - vref_init) / ADC_CODES
+    workdir = Path(workdir)
+
+    def measure(index, position):
+        vin = vref_init + position * lsb
+        run, _ = run_inputs(workdir / f"lag{index:02d}", header, netlist, vdd, vg_settled,
+                            [vin, vin], lat, vref_init, vref_last, clock)
+        return position, ramp_lag(run, 2, vin, vref_init)
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = [pool.submit(measure, index, position) for index, position in enumerate(positions)]
+        return dict(future.result() for future in futures)
 
 
 # ----------------------------------------------------------------------------

@@ -24,7 +24,7 @@ def main() -> int:
     corner = bench.corner_from_environment()
     jobs = int(os.environ.get("MODEL_JOBS", "4"))
     lat = bench.logic_lat()
-    c = bench.characterise(corner, jobs)
+    c = bench.characterise(corner, jobs, lat)
     out, channel = bench.figures(c, corner, lat)
     inputs = [ch.VREF_INIT + (code + 0.5) / eq.RAMP_COUNTS for code in CODES]
     runs = transistor_codes(corner.folder / "linearity", corner.header, corner.netlist,

@@ -29,9 +29,10 @@ def ideal_samples(slope_error=0.0, kick=0.0):
     return t, v
 
 
-def channel(lag_codes=(1, 1022), lags=(3.0, 3.0), lat=6, **ramp):
+def channel(lag_places=(1, 1022), lags=(3.0, 3.0), lat=6, **ramp):
+    """An ideal ramp and a lag table, None where no trip was read."""
     r = eq.ramp_from_samples(*ideal_samples(**ramp))
-    return eq.Channel(r, eq.Comparator(np.array(lag_codes), np.array(lags)), lat)
+    return eq.Channel(r, eq.Comparator.from_table(dict(zip(lag_places, lags))), lat)
 
 
 # ----------------------------------------------------------------------------
@@ -61,31 +62,101 @@ def test_slope_error_gives_gain_error():
     assert abs(eq.worst(inl)) < 1e-3
 
 
+# With a lag of 3 clocks and LAT = 6, edge c lies at place c + 1 (LSB above
+# VREF_INIT). The lag tables below change only between edges 1 and 2, or
+# between edges 1022 and 1023, so the moved edge sits on a flat part.
+LATE_FIRST = ((0.0, 2.0, 2.5, 1022.0), (3.5, 3.5, 3.0, 3.0))
+EARLY_FIRST = ((0.0, 2.0, 2.4, 1022.0), (3.0, 3.0, 3.5, 3.5))
+LATE_LAST = ((1.0, 1023.0, 1023.4, 1024.0), (3.0, 3.0, 3.5, 3.5))
+
+
 def test_extra_lag_at_low_end_gives_dnl():
-    # half a clock more lag at code 1 pulls its edge down by half an LSB
-    inl, dnl = eq.linearity(channel(lag_codes=(1, 2, 1022), lags=(3.5, 3.0, 3.0)).transitions())
+    # half a clock more lag where edge 1 falls pulls it down by half an LSB
+    inl, dnl = eq.linearity(channel(*LATE_FIRST).transitions())
     assert dnl[0] == pytest.approx(0.5, abs=0.01)
     assert abs(eq.worst(dnl[1:])) < 0.01
-    # the same at the top end narrows code 1022
-    inl, dnl = eq.linearity(channel(lag_codes=(1, 1022, 1023), lags=(3.0, 3.0, 3.5)).transitions())
+    # the same where edge 1023 falls narrows code 1022
+    inl, dnl = eq.linearity(channel(*LATE_LAST).transitions())
     assert dnl[-1] == pytest.approx(-0.5, abs=0.01)
 
 
 def test_linearity_figures_are_magnitudes_in_both_orders():
     # a late first edge narrows code 1 by half an LSB: DNL -0.5 at code 1,
     # and the same at the top end with the other sign of the first difference
-    low = eq.linearity_figures(channel(lag_codes=(1, 2, 1022), lags=(3.0, 3.5, 3.5)).transitions())
+    low = eq.linearity_figures(channel(*EARLY_FIRST).transitions())
     assert low["dnl_signed_lsb"] == pytest.approx(-0.5, abs=0.01)
     assert low["dnl_lsb"] == pytest.approx(0.5, abs=0.01)
-    high = eq.linearity_figures(channel(lag_codes=(1, 1022, 1023), lags=(3.0, 3.0, 3.5)).transitions())
+    high = eq.linearity_figures(channel(*LATE_LAST).transitions())
     assert high["dnl_signed_lsb"] == pytest.approx(-0.5, abs=0.01)
     assert high["dnl_lsb"] == pytest.approx(0.5, abs=0.01)
-    wide = eq.linearity_figures(channel(lag_codes=(1, 2, 1022), lags=(3.5, 3.0, 3.0)).transitions())
+    wide = eq.linearity_figures(channel(*LATE_FIRST).transitions())
     assert wide["dnl_signed_lsb"] == pytest.approx(0.5, abs=0.01)
     assert wide["dnl_lsb"] == pytest.approx(0.5, abs=0.01)
     for figures in (low, high, wide):
         assert figures["inl_lsb"] == pytest.approx(abs(figures["inl_signed_lsb"]))
         assert figures["inl_lsb"] >= 0
+
+
+def test_edge_solves_a_lag_that_follows_the_input():
+    # lag 3 + 0.25 (x - 1) on an ideal ramp: edge 1 solves x = 5 - lag(x),
+    # so x = 1.8 and not the 2 that the lag at place 1 alone would give
+    c = channel((1.0, 5.0), (3.0, 4.0))
+    assert (c.edge(1) - 0.4) * 1024 == pytest.approx(1.8, abs=1e-5)
+    # edge 4 solves x = 8 - 3 - 0.25 (x - 1): x = 4.2
+    assert (c.transitions()[3] - 0.4) * 1024 == pytest.approx(4.2, abs=1e-5)
+
+
+def test_edge_under_a_steep_lag():
+    # a lag of 3 clocks an LSB, as where the ramp stops: x = 7 - 3x gives 1.75
+    assert (channel((0.0, 10.0), (0.0, 30.0)).edge(3) - 0.4) * 1024 == pytest.approx(1.75, abs=1e-5)
+
+
+@pytest.mark.parametrize("c", [1, 2, 3, 512, 1021, 1022])
+def test_codes_change_at_the_edges(c):
+    # the code read just below an edge is c - 1 and just above it c
+    model = channel((0.0, 1.0, 2.5, 600.0, 1021.5, 1023.0), (2.6, 3.1, 3.4, 3.2, 3.3, 3.0))
+    edge = model.edge(c)
+    assert model.code(edge - 1e-6 / 1024) == c - 1
+    assert model.code(edge + 1e-6 / 1024) == c
+
+
+def test_edge_far_from_its_place_fails():
+    # a lag of -40 clocks puts every trip 40 LSB before its crossing
+    with pytest.raises(eq.ModelError, match="outside 30 LSB"):
+        channel((0.0, 1023.0), (-40.0, -40.0)).edge(500)
+    # and one of 40 clocks 40 LSB after it
+    with pytest.raises(eq.ModelError, match="outside 30 LSB"):
+        channel((0.0, 1023.0), (40.0, 40.0)).edge(500)
+
+
+def test_code_widths_known_answer_and_garbled():
+    levels = 0.4 + np.array([1.2, 2.0, 2.9, 3.9, 5.0, 6.0]) / 1024
+    widths = eq.code_widths(levels)
+    assert widths == pytest.approx({"code_width_1_lsb": 0.8, "code_width_2_lsb": 0.9,
+                                    "code_width_3_lsb": 1.0, "code_width_4_lsb": 1.1})
+    with pytest.raises(eq.ModelError):
+        eq.code_widths(levels[:4])
+
+
+def test_comparator_from_a_table_with_places_that_never_trip():
+    lag = eq.Comparator.from_table({"1.0": 3.0, "1022.0": 3.5, "1023.0": None, "512.0": 3.2})
+    assert lag(767.0) == pytest.approx(3.35)
+    assert lag(1022.9) == pytest.approx(3.5)
+    assert np.isinf(lag(1023.0)) and np.isinf(lag(1023.5))
+    # an input from that place on never trips, so it reads full scale
+    c = channel((1.0, 1022.0, 1023.0), (3.0, 3.0, None))
+    assert c.code(0.4 + 1023.2 / 1024) == 1023
+    assert (c.edge(1022) - 0.4) * 1024 == pytest.approx(1023.0, abs=1e-5)
+    # a trip read above a place where none was read is refused
+    with pytest.raises(eq.ModelError, match="no trip"):
+        eq.Comparator.from_table({"1.0": 3.0, "1022.0": None, "1023.0": 3.0})
+
+
+def test_comparator_needs_distinct_finite_places():
+    with pytest.raises(eq.ModelError):
+        eq.Comparator(np.array([1.0, 1.0]), np.array([3.0, 3.0]))
+    with pytest.raises(eq.ModelError):
+        eq.Comparator(np.array([1.0, np.nan]), np.array([3.0, 3.0]))
 
 
 def test_linearity_figures_refuse_garbled_edges():

@@ -114,7 +114,10 @@ def test_mid_code_input():
 def test_trip_window_follows_the_input_and_stays_in_the_ramp():
     assert match.trip_window(match.input_for_code(51), 0.4, 1.4) == (44, 64)
     assert match.trip_window(match.input_for_code(4), 0.4, 1.4) == (-2, 17)
-    assert match.trip_window(match.input_for_code(1019), 0.4, 1.4) == (1012, 1032)
+    assert match.trip_window(match.input_for_code(1010), 0.4, 1.4) == (1003, 1023)
+    # a window that would reach the ramp's stop runs on to the result
+    assert match.trip_window(match.input_for_code(1011), 0.4, 1.4) == (1004, 1074)
+    assert match.trip_window(match.input_for_code(1019), 0.4, 1.4) == (1012, 1074)
     assert match.trip_window(1.8, 0.4, 1.4) == (1064, 1074)
     with pytest.raises(match.MatchError):
         match.trip_window(0.9, 1.4, 0.4)
@@ -292,14 +295,124 @@ def test_template_names_must_match():
 
 def test_deck_is_filled(tmp_path):
     header, netlist = tmp_path.resolve() / "header.spice", tmp_path.resolve() / "cells.spice"
-    deck = match.write_deck(tmp_path, header, netlist, match.input_for_code(51), 0.4459, 0.4, 1.4, 50e-9)
+    inputs = [match.input_for_code(51), match.input_for_code(1000)]
+    deck = match.write_deck(tmp_path, header, netlist, inputs, 0.4459, 0.4, 1.4, 50e-9)
     text = deck.read_text()
     assert "@" not in text
     assert f".include {header}\n" in text and f".include {netlist}\n" in text
-    assert ".param trip_from=44 trip_to=64\n" in text
-    assert "vpreset=0.4459 vin=0.450292969\n" in text
+    assert "vpreset=0.4459\n" in text
+    # code 51 converts in ramp 1 and code 1000 from half a count after its result
+    assert "+ 0 0.450292969\n+ {tc(1,1074.5)} 0.450292969 {tc(1,1074.5)+edge} 1.37705078\n" in text
+    # fine steps from count -20 of each ramp and ten counts either side of each trip
+    for ramp, first, pulses in ((1, -20, 46), (1, 44, 21), (2, -20, 46), (2, 993, 21)):
+        assert f"PULSE(0 1 {{tc({ramp},{first})}} {{0.3*T}} {{0.3*T}} {{0.2*T}} {{T}} {pulses})" in text
+    assert ".param tend={tc(2,1076)}\n" in text
     assert "set num_threads=1" in text
     assert SUPPLY.search(text) is None
+
+
+# ----------------------------------------------------------------------------
+# Sequence from the logic
+# ----------------------------------------------------------------------------
+
+LOGIC_TEXT = (Path(__file__).resolve().parents[1] / "rtl" / "adc_ctrl.sv").read_text()
+
+
+def test_count_table_reads_the_logic():
+    table = match.count_table(LOGIC_TEXT)
+    assert table["PERIOD"] == 1124 and table["RESULT"] == 1074
+    assert table["AZ1_OFF"] < table["AZ2_OFF"] < table["HOLD_REF_ON"] < table["PERIOD"]
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (r"localparam int AZ1_OFF\b", "localparam int AZ1_LATE", "AZ1_OFF"),
+    (r"(localparam int PERIOD\s*=\s*)1124", r"\g<1>1125", "period"),
+])
+def test_count_table_refuses_a_garbled_logic(old, new, message):
+    garbled = re.sub(old, new, LOGIC_TEXT, count=1)
+    assert garbled != LOGIC_TEXT
+    with pytest.raises(match.MatchError, match=message):
+        match.count_table(garbled)
+    twice = LOGIC_TEXT + "\nlocalparam int RESULT = 1074;\n"
+    with pytest.raises(match.MatchError, match="twice"):
+        match.count_table(twice)
+
+
+TABLE = {"PERIOD": 1124, "RAMP_STOP": 1024, "Q_TRACK_ON": 1025, "P_TRACK_ON": 1026,
+         "Q_TRACK_OFF": 1072, "P_TRACK_OFF": 1073, "RESULT": 1074, "SAMPLE_ON": 1075,
+         "Q_SHARE_OFF": 1106, "P_REF_OFF": 1107, "RAMP_RST_OFF": 1110, "AZ1_OFF": 1114,
+         "AZ2_OFF": 1115, "SAMPLE_OFF": 1116, "HOLD_REF_ON": 1117}
+
+
+def test_phase_edges_of_two_ramps():
+    start, edges = match.phase_edges(2, TABLE)
+    assert start["az1"] == 1 and start["ramp_on"] == 0 and start["hold_ref"] == 0
+    assert edges["ramp_on"] == [(1, 0, 1), (1, 1024, 0), (2, 0, 1), (2, 1024, 0)]
+    assert edges["az1"] == [(0, 1114, 0), (1, 1074, 1), (1, 1114, 0), (2, 1074, 1)]
+    assert edges["hold_ref"] == [(0, 1117, 1), (1, 1074, 0), (1, 1117, 1), (2, 1074, 0)]
+    assert edges["q_share"] == [(0, 1106, 0), (1, 1075, 1), (1, 1106, 0)]
+    assert edges["preset"] == [(0, 1074, 0)]
+    assert edges["sel_init"] == [] and edges["sel_last"] == []
+    # one ramp more adds one period of every periodic phase
+    _, three = match.phase_edges(3, TABLE)
+    assert len(three["sample"]) == len(edges["sample"]) + 2
+    assert len(three["preset"]) == 1
+
+
+def test_phase_lines_and_inputs():
+    lines = match.phase_lines(1, TABLE)
+    assert "Vsel_init_l sel_init_l 0 0" in lines
+    assert "Vpreset_l   preset_l   0 PWL(0 {h} {ton(0,1074)} {h} {ton(0,1074)+edge} 0)" in lines
+    with pytest.raises(match.MatchError):
+        match.phase_edges(0, TABLE)
+    assert match.input_lines([0.5]) == "+ 0 0.5"
+    assert match.input_lines([0.5, 0.6]).endswith("{tc(1,1074.5)} 0.5 {tc(1,1074.5)+edge} 0.6")
+    with pytest.raises(match.MatchError):
+        match.input_lines([])
+
+
+# ----------------------------------------------------------------------------
+# Lag against the run's own ramp
+# ----------------------------------------------------------------------------
+
+def test_ramp_crossing_known_answer():
+    # held at 0.4 V, rising 1 mV a count from count 0: 2.5 mV is reached at count 2.5
+    time = np.arange(0, 200) * 10e-9
+    t_start = 100 * 10e-9
+    ramp = 0.4 + 1e-3 * np.clip((time - t_start) / T, 0, None)
+    assert match.ramp_crossing(time, ramp, t_start, T, 2.5e-3) == pytest.approx(2.5)
+    assert match.ramp_crossing(time, ramp, t_start, T, 0.5e-3) == pytest.approx(0.5)
+    assert match.ramp_crossing(time, ramp, t_start, T, 0.5) is None
+    with pytest.raises(match.MatchError, match="already"):
+        match.ramp_crossing(time, ramp, t_start, T, -1e-3)
+
+
+def test_ramp_lag_known_answer_in_both_ramps(tmp_path):
+    # ramp 2 ends at 1.4001 V: VIN 972 of its LSB up is crossed at count 972.0,
+    # and COMP rises at 975.85, so the lag is 3.85 clocks; ramp 1 ends at
+    # 1.4023 V and trips at 55.5
+    run = read(tmp_path, synthetic())
+    vin2 = 0.4 + 972.0 * 1.0001 / 1024
+    assert match.ramp_lag(run, 2, vin2, 0.4) == pytest.approx(3.85, abs=1e-4)
+    vin1 = 0.4 + 52.0 * 1.0023 / 1024
+    assert match.ramp_lag(run, 1, vin1, 0.4) == pytest.approx(3.5, abs=1e-4)
+    # a later trip reads as a longer lag, not a shorter one
+    (tmp_path / "later").mkdir()
+    later = read(tmp_path / "later", synthetic(trips=(55.5, 976.35)))
+    assert match.ramp_lag(later, 2, vin2, 0.4) == pytest.approx(4.35, abs=1e-4)
+
+
+def test_ramp_lag_without_trip_or_fine_steps(tmp_path):
+    # no trip read gives no lag; a trip above the ramp's reach fails
+    run = read(tmp_path, synthetic(trips=(55.5, None)))
+    assert match.ramp_lag(run, 2, 0.9, 0.4) is None
+    with pytest.raises(match.MatchError, match="never reached"):
+        match.ramp_lag(run, 1, 1.45, 0.4)
+    az_open = count_time(2, -10)
+    (tmp_path / "coarse").mkdir()
+    coarse = read(tmp_path / "coarse", synthetic(coarse=(az_open - 20e-9, az_open + 20e-9)))
+    with pytest.raises(match.MatchError, match="az1 opening"):
+        match.ramp_lag(coarse, 2, 0.9, 0.4)
 
 
 def test_failing_ngspice_fails(tmp_path):
@@ -318,3 +431,34 @@ def test_run_that_writes_nothing_fails(tmp_path):
     match.run_ngspice(tmp_path, program="true")
     with pytest.raises(match.MatchError):
         match.read_run(tmp_path, VDD, LAT)
+
+
+# ----------------------------------------------------------------------------
+# Code edges from trip times
+# ----------------------------------------------------------------------------
+
+def test_channel_edges_known_answer_in_both_orders():
+    # a lag of 3 clocks on an ideal ramp: trip = place + 3, so edge c (trip
+    # c + 4 at LAT 6) lies at place c + 1
+    places = [0.625 + 0.25 * i for i in range(17)]
+    trips = {place: place + 3.0 for place in places}
+    edges = match.channel_edges(trips, 6, [1, 2, 3])
+    assert edges == pytest.approx({1: 2.0, 2: 3.0, 3: 4.0})
+    backwards = dict(reversed(list(trips.items())))
+    assert match.channel_edges(backwards, 6, [1, 2, 3]) == edges
+    # LAT 7 takes one count more off k, so every edge moves one LSB up, not down
+    assert match.channel_edges(trips, 7, [1])[1] == pytest.approx(3.0)
+
+
+def test_channel_edges_interpolate_between_neighbours():
+    trips = {1.0: 4.8, 1.25: 5.2, 1.5: 5.4}
+    assert match.channel_edges(trips, 6, [1])[1] == pytest.approx(1.125)
+
+
+def test_channel_edges_that_cannot_be_found_fail():
+    with pytest.raises(match.MatchError, match="straddle edge 5"):
+        match.channel_edges({1.0: 4.0, 2.0: 5.0}, 6, [5])
+    with pytest.raises(match.MatchError, match="straddle edge 1"):
+        match.channel_edges({1.0: 4.8, 1.5: None, 2.0: 5.4}, 6, [1])
+    with pytest.raises(match.MatchError, match="twice"):
+        match.channel_edges({1.0: 4.8, 1.5: 5.2, 2.0: 4.9, 2.5: 5.3}, 6, [1])

@@ -1,4 +1,4 @@
-* match.sp  clock-free channel run for the model's code comparison
+* match.sp  clock-free channel run for the model's comparator lag and codes
 .include @HEADER@
 .include @NETLIST@
 .include @PHASE_DRIVER@
@@ -12,7 +12,7 @@
 * the logic behind the bridges of benches/adc.sp (1 ns input delay, 1 ns edges).
 .param T=@CLOCK@ period=1124 delay=1n edge=1n
 .param release=3.2u t0={release-1074*T}
-.param vref_init=@VREF_INIT@ vref_last=@VREF_LAST@ vpreset=@VPRESET@ vin=@VIN@
+.param vref_init=@VREF_INIT@ vref_last=@VREF_LAST@ vpreset=@VPRESET@
 .func tc(n,c) {t0+(n*period+c)*T}
 .func ton(n,c) {t0+(n*period+c)*T+delay}
 
@@ -30,65 +30,24 @@ Rinit   init_src vref_init 1k
 Rlast   last_src vref_last 1k
 Rpreset pre_src  vpreset   10k
 
-* column input through its source impedance
-Vvin    vin_src  0 {vin}
+* column input through its source impedance, one level a ramp
+* Each level is applied half a count after the previous ramp's result, while
+* the sample switch is still open.
+Vvin    vin_src  0 PWL(
+@VIN@
++ )
 Rvin    vin_src  vin 1k
 Cvin    vin      0 100f
 
 * ----------------------------------------------------------------------------
-* Phases: reset until count 1074 of period 0, then ramps 1 and 2
+* Phases: reset until count 1074 of period 0, then one ramp a period
 * ----------------------------------------------------------------------------
 
 * The reset set (preset, ramp_rst, p_ref, q_share, az1, az2) is closed from
 * the start and every other switch is open. preset opens at the release and
 * q_share stays closed through the first share window, as in the logic.
 .param h={vdd}
-
-* reset set
-Vpreset_l  preset_l   0 PWL(0 {h} {ton(0,1074)} {h} {ton(0,1074)+edge} 0)
-Vramp_rst  ramp_rst_l 0 PWL(0 {h} {ton(0,1110)} {h} {ton(0,1110)+edge} 0
-+ {ton(1,1074)} 0 {ton(1,1074)+edge} {h} {ton(1,1110)} {h} {ton(1,1110)+edge} 0
-+ {ton(2,1074)} 0 {ton(2,1074)+edge} {h})
-Vp_ref     p_ref_l    0 PWL(0 {h} {ton(0,1107)} {h} {ton(0,1107)+edge} 0
-+ {ton(1,1074)} 0 {ton(1,1074)+edge} {h} {ton(1,1107)} {h} {ton(1,1107)+edge} 0
-+ {ton(2,1074)} 0 {ton(2,1074)+edge} {h})
-Vq_share   q_share_l  0 PWL(0 {h} {ton(0,1106)} {h} {ton(0,1106)+edge} 0
-+ {ton(1,1075)} 0 {ton(1,1075)+edge} {h} {ton(1,1106)} {h} {ton(1,1106)+edge} 0)
-Vaz1       az1_l      0 PWL(0 {h} {ton(0,1114)} {h} {ton(0,1114)+edge} 0
-+ {ton(1,1074)} 0 {ton(1,1074)+edge} {h} {ton(1,1114)} {h} {ton(1,1114)+edge} 0
-+ {ton(2,1074)} 0 {ton(2,1074)+edge} {h})
-Vaz2       az2_l      0 PWL(0 {h} {ton(0,1115)} {h} {ton(0,1115)+edge} 0
-+ {ton(1,1074)} 0 {ton(1,1074)+edge} {h} {ton(1,1115)} {h} {ton(1,1115)+edge} 0
-+ {ton(2,1074)} 0 {ton(2,1074)+edge} {h})
-
-* ramp, track and hold
-Vramp_on   ramp_on_l  0 PWL(0 0
-+ {ton(1,0)} 0 {ton(1,0)+edge} {h} {ton(1,1024)} {h} {ton(1,1024)+edge} 0
-+ {ton(2,0)} 0 {ton(2,0)+edge} {h} {ton(2,1024)} {h} {ton(2,1024)+edge} 0)
-Vq_track   q_track_l  0 PWL(0 0
-+ {ton(1,1025)} 0 {ton(1,1025)+edge} {h} {ton(1,1072)} {h} {ton(1,1072)+edge} 0
-+ {ton(2,1025)} 0 {ton(2,1025)+edge} {h} {ton(2,1072)} {h} {ton(2,1072)+edge} 0)
-Vp_track   p_track_l  0 PWL(0 0
-+ {ton(1,1026)} 0 {ton(1,1026)+edge} {h} {ton(1,1073)} {h} {ton(1,1073)+edge} 0
-+ {ton(2,1026)} 0 {ton(2,1026)+edge} {h} {ton(2,1073)} {h} {ton(2,1073)+edge} 0)
-Vq_hold    q_hold_l   0 PWL(0 0
-+ {ton(0,1107)} 0 {ton(0,1107)+edge} {h} {ton(1,1074)} {h} {ton(1,1074)+edge} 0
-+ {ton(1,1107)} 0 {ton(1,1107)+edge} {h} {ton(2,1074)} {h} {ton(2,1074)+edge} 0)
-
-* input switch, TEST low
-Vhold_ref  hold_ref_l 0 PWL(0 0
-+ {ton(0,1117)} 0 {ton(0,1117)+edge} {h} {ton(1,1074)} {h} {ton(1,1074)+edge} 0
-+ {ton(1,1117)} 0 {ton(1,1117)+edge} {h} {ton(2,1074)} {h} {ton(2,1074)+edge} 0)
-Vsample    sample_l   0 PWL(0 0
-+ {ton(0,1075)} 0 {ton(0,1075)+edge} {h} {ton(0,1116)} {h} {ton(0,1116)+edge} 0
-+ {ton(1,1075)} 0 {ton(1,1075)+edge} {h} {ton(1,1116)} {h} {ton(1,1116)+edge} 0)
-Vsel_init  sel_init_l 0 0
-Vsel_last  sel_last_l 0 0
-
-* comparator gate
-Vcomp_en   comp_en_l  0 PWL(0 0
-+ {ton(1,0)} 0 {ton(1,0)+edge} {h} {ton(1,1074)} {h} {ton(1,1074)+edge} 0
-+ {ton(2,0)} 0 {ton(2,0)+edge} {h} {ton(2,1074)} {h} {ton(2,1074)+edge} 0)
+@PHASES@
 
 * logic output impedance into the channel's phase drivers
 Rramp_on   ramp_on_l  ramp_on  1k
@@ -120,25 +79,17 @@ XADC vin vref_init vref_last vpreset ibias comp
 * Time points
 * ----------------------------------------------------------------------------
 
-* The 50 ns maximum step would interpolate straight across the ramp start and
-* the trip. The corners of these unloaded pulses, at 0, 15, 25 and 40 ns of
-* every count, hold the step under 10 ns over counts -2 to 25 of each ramp
-* and over counts trip_from to trip_to, around the expected trip.
-.param trip_from=@TRIP_FROM@ trip_to=@TRIP_TO@
-Vfine_start1 fine_start1 0 PULSE(0 1 {tc(1,-2)} {0.3*T} {0.3*T} {0.2*T} {T} 28)
-Vfine_start2 fine_start2 0 PULSE(0 1 {tc(2,-2)} {0.3*T} {0.3*T} {0.2*T} {T} 28)
-Vfine_trip1  fine_trip1  0 PULSE(0 1 {tc(1,trip_from)} {0.3*T} {0.3*T} {0.2*T} {T} {trip_to-trip_from+1})
-Vfine_trip2  fine_trip2  0 PULSE(0 1 {tc(2,trip_from)} {0.3*T} {0.3*T} {0.2*T} {T} {trip_to-trip_from+1})
-Rfine_start1 fine_start1 0 1meg
-Rfine_start2 fine_start2 0 1meg
-Rfine_trip1  fine_trip1  0 1meg
-Rfine_trip2  fine_trip2  0 1meg
+* The 50 ns maximum step would interpolate straight across the auto-zero
+* edges, the ramp start and the trip. The corners of these unloaded pulses,
+* at 0, 15, 25 and 40 ns of every count, hold the step under 10 ns over
+* counts -20 to 25 of each ramp and around its expected trip.
+@FINE@
 
 * ----------------------------------------------------------------------------
 * Run
 * ----------------------------------------------------------------------------
 
-.param tend={tc(2,1076)}
+.param tend={tc(@RAMPS@,1076)}
 .csparam t0={t0}
 .csparam clock={T}
 .csparam tend={tend}

@@ -88,10 +88,10 @@ Rx x vcmp 100meg
 * ----------------------------------------------------------------------------
 
 * The corners of these unloaded pulses, at 0, 15, 25 and 40 ns of every
-* count, hold the step under 10 ns over counts -2 to 25 and 1015 to 1035 of
-* the last ramp.
-.param fine_start={t0+(ramps*period-2)*T} fine_end={t0+(ramps*period+1015)*T}
-Vfine_start fine_start 0 PULSE(0 1 {fine_start} 15n 15n 10n 50n 28)
+* count, hold the step under 10 ns over counts -20 to 25 and 1015 to 1035 of
+* the last ramp, so the level held when az1 opens (count -10) is resolved.
+.param fine_start={t0+(ramps*period-20)*T} fine_end={t0+(ramps*period+1015)*T}
+Vfine_start fine_start 0 PULSE(0 1 {fine_start} 15n 15n 10n 50n 46)
 Rfine_start fine_start 0 1meg
 Vfine_end   fine_end   0 PULSE(0 1 {fine_end} 15n 15n 10n 50n 21)
 Rfine_end   fine_end   0 1meg

@@ -94,13 +94,15 @@ a sigma of 1.95 LSB (worst 968), the VREF_LAST test code a mean of 1022.45
 sigma of the 1.35 V trip, 0.80 LSB follows the ramp end and 1.73 LSB the
 rest, mostly C1/C2.
 
-Five planted faults are caught: OA1's Miller capacitor returned past Rz by
-oa1_stability, an az2 dummy put back on the drawn comparator's stage 2 by
-the model's dnl, a Cg unit without its via3 and a C1/C2 column dummy tied
+Four planted faults are caught: OA1's Miller capacitor returned past Rz by
+oa1_stability, a Cg unit without its via3 and a C1/C2 column dummy tied
 to X by LVS of their cells, and q_share opening on p_ref's edge by the
-logic bench. One planted case is not caught: leaving stage 1's 8 fF
-gate-capacitor load out of the comparator moves no row out of its limit
-(tests/faults/missed, printed by .ci/run). signoff/pending holds the ramp's distance from its line at
+logic bench. Two planted cases are not caught (tests/faults/missed,
+printed by .ci/run): leaving stage 1's 8 fF gate-capacitor load out of the
+comparator, and putting an az2 dummy back on the drawn comparator's stage
+2, which the model's dnl caught until the model took its lag from the
+channel (DNL 0.145 LSB at tt with it; design notes 13.5). Neither moves a
+row out of its limit. signoff/pending holds the ramp's distance from its line at
 count 1 (0.16 and 0.22 LSB at slow_cold and fast_hot against 0.1) and the
 bank of eight columns, which is not built yet.
 
@@ -109,9 +111,12 @@ bank of eight columns, which is not built yet.
 The project needs `signoff`, the project's tested sign-off command, which
 judges every row of the specification on the benches defined in
 signoff/adc_channel.toml (the channel, kind models),
+signoff/crossings.toml (the model's INL, DNL and noise at six crossings
+of process, supply, temperature and passives, kind models),
 signoff/ramp_core.toml (the drawn core, kind analog: DRC, LVS, extraction
 and its end error row) and signoff/comparator.toml (the drawn comparator,
-kind analog: DRC, LVS, extraction, its auto-zero margin and its width). Its last line is the verdict, and only
+kind analog: DRC, LVS, extraction, its auto-zero margin and its width).
+Its last line is the verdict, and only
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item
 is listed in signoff/pending. It also needs ngspice 45 with d_cosim and its
 Icarus bridge, Icarus Verilog 13, Magic and Netgen (used by signoff's DRC
@@ -136,9 +141,10 @@ bench):
     make test
 
 Run the model at one corner: it characterises the blocks through signoff's
-netlists at that corner, prints INL, DNL, every noise term and the
-comparator lag, and at tt compares its codes with the clock-free transistor
-channel (about 6 CPU-minutes at tt):
+netlists at that corner, prints INL, DNL with the widths of codes 1 to 4,
+every noise term and the comparator lag, which it takes from the clock-free
+transistor channel, and at tt compares its codes with that channel (about
+8 CPU-minutes at tt):
 
     signoff sim signoff/adc_channel.toml model --corner slow_cold
 
@@ -155,10 +161,13 @@ CPU-minutes):
     make flow
 
 Records outside CI, written under doc/ with failures too: `make crossings`
-(the short benches at six crossings of process, supply, temperature and
-passives, doc/crossings.rst), `make gain-spread` (20 mismatch seeds of
+(the short benches at the six crossings that signoff/crossings.limits.toml
+defines, doc/crossings.rst), `make gain-spread` (20 mismatch seeds of
 the clock-free channel at tt, doc/mismatch.rst), `make model-records` (the model
-at every corner with all 1023 code edges, doc/model_records.rst) and
+at every corner with all 1023 code edges, doc/model_records.rst),
+`make model-edges` (the model's code edges 1 to 4, 512 and 1020 to 1023
+against the clock-free channel's at the three corners and six crossings,
+doc/model_edges.rst) and
 `make linearity` (33 inputs on the clock-free transistor channel at tt
 against the model, doc/linearity.rst). `make plots` and `make model-plots`
 redraw the datasheet's figures.
@@ -176,7 +185,7 @@ configuration in signoff/, and prints signoff/pending.
 | model/ | the Python model, its characterisation decks and the clock-free transistor comparison |
 | flow/ | OpenROAD flow configuration, constraints and the script that runs it and reads its figures |
 | layout/ | klayout.db scripts of ramp_core and the comparator, their shared drawing code and the picture script |
-| signoff/ | adc_channel.toml, ramp_core.toml, comparator.toml, the locked limits copies, pending |
-| sweeps/ | the crossings, linearity and gain-spread configurations, the gain-spread deck and its phase table, and the script that writes the records |
+| signoff/ | adc_channel.toml, crossings.toml, ramp_core.toml, comparator.toml, the locked limits copies, pending |
+| sweeps/ | the linearity and gain-spread configurations, the gain-spread deck and its phase table, and the script that writes the records (and the crossings' scratch configuration under build/) |
 | doc/ | datasheet, design review, design notes, records, plots and their generators |
 | tests/ | tests of the measurement code, model and flow reading, their cases, and the planted faults |
