@@ -376,9 +376,10 @@ INL and DNL come from the model (model/), which builds the ramp from the
 extracted core's settled ramp at the corner and takes the comparator's
 trip lag from the clock-free channel (extracted core and comparator on the
 shared bias, the channel's phase drivers, phases from the count table of
-rtl/adc_ctrl.sv): 28 DC inputs from 0.5 to 1024 LSB above VREF_INIT, each
-converted twice and read in the second ramp, the lag running from the
-first time the run's own RAMP reaches the input to the rise of COMP. A code
+rtl/adc_ctrl.sv): 28 DC inputs from 0.5 to 1024 LSB above VREF_INIT,
+converted one a ramp in ascending order in two runs after two warm-up
+ramps each, the lag running from the first time the run's own RAMP
+reaches the input to the rise of COMP. A code
 edge c lies at the input whose crossing plus the lag at that input meets
 the edge that ends count c + LAT - 3. INL and DNL are taken over all 1023
 edges against the line through the first and last edge. The lag is given
@@ -433,8 +434,8 @@ The model's code edges were compared with the clock-free channel's at
 edges 1 to 4, 512 and 1020 to 1023 at the three corners and the six
 crossings (``make model-edges``, model_edges.rst, run on the tree of the
 run in 6.1): 42 DC inputs on odd eighths of an LSB, none of them a place
-at which the model takes its lag, converted by the channel with each
-corner's files. The model's edges lie within 0.074 LSB of the channel's at
+at which the model takes its lag, converted by the channel in the same way
+with each corner's files. The model's edges lie within 0.074 LSB of the channel's at
 edges 1 to 4 and within 0.261 LSB at every edge recorded (edge 1023 at
 tt), and its widths of codes 1 to 3 within 0.05 LSB of the channel's.
 
@@ -457,11 +458,12 @@ Model      4     12    51    300   513   751   972   1010  1019
 Channel    4     12    51    300   512   750   972   1010  1019
 =========  ====  ====  ====  ====  ====  ====  ====  ====  ====
 
-A longer check at tt (``make linearity``, linearity.rst) converted 33
-inputs from code 1 to 1022 both ways on this tree: the channel's codes
-equal the ideal codes at every input, and the model's lie within one code
-of the channel's (one high from code 353 to 865). The model bench at every
-corner is recorded in model_records.rst.
+A longer check at tt (``make linearity``, linearity.rst), run before the
+model took its lag on the channel and not run again since, converted 33
+inputs from code 1 to 1022 both ways: the channel's codes equal the ideal
+codes at every input, and that model's lay within one code of the
+channel's (one high from code 353 to 865). The model bench at every corner
+is recorded in model_records.rst.
 
 6.4 Noise
 ---------

@@ -497,10 +497,11 @@ kept in the repository.
 13.3 The lag taken on the channel (kept)
    The model now takes the lag from the clock-free channel itself: ramp_core
    and one comparator on the shared bias, the channel's phase drivers, and
-   phases generated from the count table of rtl/adc_ctrl.sv. Each of 26
-   inputs is converted twice and read in the second ramp, and the lag runs
+   phases generated from the count table of rtl/adc_ctrl.sv. The lag runs
    from the first time the run's own RAMP reaches its level at az1 opening
-   plus the input's distance above VREF_INIT to the rise of COMP. The lag
+   plus the input's distance above VREF_INIT to the rise of COMP. At first
+   each of 26 inputs was converted twice in a run of its own and read in
+   the second ramp; 13.6 gives the chained runs that replaced it. The lag
    depends on where the input lies, not on the code: at ff_passives_high it
    rises from 2.28 clocks at 0.5 LSB to 2.95 at 2 LSB and 3.31 at 8 LSB, and
    falls by 0.13 clock from 1020 to 1022 LSB, where the ramp stops. So the
@@ -562,4 +563,30 @@ kept in the repository.
    its crossing at slow_cold, but no row leaves its limit, so the patch is
    now a listed miss (tests/faults/missed) and the channel's configured
    circuit fault is OA1's Miller capacitor alone.
+
+13.6 The lag read in chained runs
+   The model bench's lag runs, one input a run, took about two thirds of
+   the model's CPU time, and with the six crossings in CI the fresh-clone
+   .ci/run of the tree with 28 places took 3,070 s against 1,583 s before,
+   its three adc runs slowed by the load beside them. At tt, one run
+   converting all 28 inputs in ascending order (after one ramp of the
+   first) took 147 CPU-seconds, against about 15 for each of the 28
+   two-ramp runs. Its lags lay 0.04 to 0.06 clock below those of the second
+   ramps of the two-ramp runs from its third ramp on, the same from ramp 2
+   (0.5 LSB, where both follow one conversion since release), so the second
+   ramp after release is not yet in steady operation. The same chain in
+   descending order gave lags within 0.02 clock of the ascending one below
+   1023 LSB there. The record's first chained run dealt its 42 inputs over
+   six chains in turn, so that inputs near 1020 LSB followed inputs near
+   512: at fast_hot they tripped 3.065 clocks after their place, against
+   3.3 to 3.4 for the top inputs that followed top inputs, and edge 1020
+   came out 0.41 LSB from the model's. A conversion thus moves the next
+   one's trip by up to 0.3 clock after a jump of 508 LSB, which a column
+   of an image shows as memory between rows; it is not a row of the
+   specification and is not in the model. The runs now deal the inputs in
+   consecutive ascending blocks, open each run with two warm-up ramps of its
+   first input, and convert an input once unread before reading it where
+   the input before lies more than 4 LSB away, so every reading follows a
+   conversion of a nearby input, as under a steady DC input. The code-edge
+   record reads the channel's trips the same way.
 

@@ -21,7 +21,7 @@ comparator and for a bank of eight columns on one ramp was read by one more
 review, given the specification, the plan, the netlists and the datasheet,
 which found B1 to B5. Drawing the comparator found D1 to D3, and reading
 that change once more found D4. The model run at the crossings of the
-specification's ranges, against the clock-free channel, found M7.
+specification's ranges, against the clock-free channel, found M7 and M8.
 "Not yet built" marks a cover that comes with a later part. Figures of R1 to
 S2 come from the ``signoff run`` of the first landing on the schematic,
 whose slow_cold and fast_hot runs were at 1.8 V (F4), except the OA1
@@ -425,3 +425,16 @@ Figures of F1 to F9 name their runs.
        against the channel's at the three corners and six crossings, outside
        CI; tests/test_model.py, tests/test_transistor_match.py and
        tests/test_records.py
+   * - M8
+     - a conversion moves the next one's trip: at fast_hot, inputs near
+       1020 LSB read after inputs near 512 LSB tripped about 0.3 clock
+       sooner than after inputs near 1020 LSB (the first chained run of the
+       code-edge record)
+     - minor
+     - none in the circuit: no row of the specification bounds memory
+       between conversions. The model's lag runs and the code-edge record
+       read every input after a conversion of an input within 4 LSB of it
+       (design notes 13.6)
+     - no bench measures the memory; design notes 13.6 give the one run
+       that showed it
+

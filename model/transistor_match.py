@@ -557,35 +557,85 @@ def transistor_codes(workdir: Path, header: Path, netlist: Path, vdd: float, vg_
         return [future.result() for future in futures]
 
 
-def channel_lags(workdir: Path, header: Path, netlist: Path, vdd: float, vg_settled: float,
-                 positions: list[float], lat: int, vref_init: float = 0.4, vref_last: float = 1.4,
-                 clock: float = 50e-9, jobs: int = 2) -> dict[float, float]:
-    """Comparator lag in clocks at inputs positions LSB above vref_init,
-    None at a position where the logic would read no trip.
+WARM_UP_RAMPS = 2
+NEAR_LSB = 4.0
 
-    Each position is converted twice in one run and read from the second
-    ramp, whose auto-zero follows a conversion as in steady operation. The
-    lag runs from the first time the run's own RAMP reaches its level at az1
-    opening plus the input's distance from vref_init to the rise of COMP.
-    """
-    positions = [float(position) for position in positions]
-    if not positions or len(set(positions)) != len(positions):
-        raise MatchError("lag positions must be given and distinct")
+
+def chains(places, jobs):
+    """Places in ascending order, dealt in consecutive blocks over at most
+    jobs chains, one a run."""
+    places = sorted(float(place) for place in places)
+    if not places or len(set(places)) != len(places):
+        raise MatchError("the inputs' places must be given and distinct")
     if jobs < 1:
         raise MatchError("jobs must be at least 1")
+    count = min(jobs, len(places))
+    bounds = [round(i * len(places) / count) for i in range(count + 1)]
+    return [places[bounds[i]:bounds[i + 1]] for i in range(count)]
+
+
+def chain_inputs(chain):
+    """(place, read) of every ramp of a chain's run: WARM_UP_RAMPS of its
+    first input, then each input, converted once unread first where the
+    input before it lies more than NEAR_LSB away.
+
+    The previous conversion's input moves a trip (by 0.3 clock at fast_hot
+    after a jump of 508 LSB), so a reading follows a conversion of a nearby
+    input, as under a steady DC input.
+    """
+    ramps = [(chain[0], False)] * WARM_UP_RAMPS
+    for place in chain:
+        if abs(place - ramps[-1][0]) > NEAR_LSB:
+            ramps.append((place, False))
+        ramps.append((place, True))
+    return ramps
+
+
+def chained_runs(workdir: Path, header: Path, netlist: Path, vdd: float, vg_settled: float,
+                 places: list[float], lat: int, vref_init: float = 0.4, vref_last: float = 1.4,
+                 clock: float = 50e-9, jobs: int = 2, name: str = "chain") -> dict[float, dict]:
+    """Trip and lag of DC inputs at places LSB above vref_init, converted in
+    chains of one run each.
+
+    A run converts its chain's inputs in ascending order as chain_inputs
+    sets out, so each is read in steady operation after a conversion of a
+    nearby input. t_comp_clk runs from count 0 to the rise
+    of COMP, and lag_clk from the first time the run's own RAMP reaches its
+    level at az1 opening plus the input's distance from vref_init; both are
+    None where the logic would read no trip.
+    """
+    dealt = chains(places, jobs)
     check_files(header, netlist)
     lsb = (vref_last - vref_init) / ADC_CODES
     workdir = Path(workdir)
 
-    def measure(index, position):
-        vin = vref_init + position * lsb
-        run, _ = run_inputs(workdir / f"lag{index:02d}", header, netlist, vdd, vg_settled,
-                            [vin, vin], lat, vref_init, vref_last, clock)
-        return position, ramp_lag(run, 2, vin, vref_init)
+    def convert(index, chain):
+        ramps = chain_inputs(chain)
+        inputs = [vref_init + place * lsb for place, _ in ramps]
+        run, cpu = run_inputs(workdir / f"{name}{index:02d}", header, netlist, vdd, vg_settled,
+                              inputs, lat, vref_init, vref_last, clock)
+        found = {}
+        for ramp, (place, read) in enumerate(ramps, 1):
+            if read:
+                found[place] = {"t_comp_clk": run[f"t_comp{ramp}_clk"],
+                                "lag_clk": ramp_lag(run, ramp, vref_init + place * lsb, vref_init),
+                                "cpu_s": cpu / len(chain)}
+        return found
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = [pool.submit(measure, index, position) for index, position in enumerate(positions)]
-        return dict(future.result() for future in futures)
+        results = list(pool.map(convert, range(len(dealt)), dealt))
+    merged = {place: run for found in results for place, run in found.items()}
+    return {place: merged[place] for place in sorted(merged)}
+
+
+def channel_lags(workdir: Path, header: Path, netlist: Path, vdd: float, vg_settled: float,
+                 places: list[float], lat: int, vref_init: float = 0.4, vref_last: float = 1.4,
+                 clock: float = 50e-9, jobs: int = 2) -> dict[float, float]:
+    """Comparator lag in clocks at inputs places LSB above vref_init, None
+    where the logic would read no trip (chained_runs)."""
+    runs = chained_runs(workdir, header, netlist, vdd, vg_settled, places, lat, vref_init,
+                        vref_last, clock, jobs, "lag")
+    return {place: run["lag_clk"] for place, run in runs.items()}
 
 
 # ----------------------------------------------------------------------------

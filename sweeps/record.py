@@ -673,17 +673,17 @@ def edge_channel(corner, jobs):
     if not match:
         raise measure.MeasureError(f"{kept}/header.spice: no .param vdd")
     vdd, lat = float(match[1]), int(record["lat"])
-    inputs = [0.4 + place / 1024 for place in EDGE_PLACES]
-    runs = tm.transistor_codes(kept / "channel", kept / "header.spice", kept / "cells.spice", vdd,
-                               record["figures"]["model_vg_settled_mv"] / 1e3, inputs, lat, jobs=jobs)
-    trips = {place: run["t_comp2_clk"] for place, run in zip(EDGE_PLACES, runs)}
+    runs = tm.chained_runs(kept / "channel", kept / "header.spice", kept / "cells.spice", vdd,
+                           record["figures"]["model_vg_settled_mv"] / 1e3, EDGE_PLACES, lat,
+                           jobs=jobs)
+    trips = {place: run["t_comp_clk"] for place, run in runs.items()}
     channel = tm.channel_edges(trips, lat, EDGE_CODES)
     levels = record["code_edges_v"]
     model_edges = {c: (levels[c - 1] - 0.4) * 1024 for c in EDGE_CODES}
     return {"trips": {str(place): trip for place, trip in trips.items()},
             "channel": {str(c): place for c, place in channel.items()},
             "model": {str(c): place for c, place in model_edges.items()},
-            "cpu_s": sum(run["cpu_s"] for run in runs)}
+            "cpu_s": sum(run["cpu_s"] for run in runs.values())}
 
 
 def edge_differences(result):
@@ -728,13 +728,15 @@ def write_edges(output):
             "CORNER --samples 0`` (signoff/adc_channel.toml for the three corners, "
             "signoff/crossings.toml for the crossings), on the extracted ramp_core and "
             "comparator and the schematic bias. The clock-free transistor channel of "
-            "model/transistor_match.py then converted each of "
-            f"{len(EDGE_PLACES)} DC inputs twice, with that run's corner files and the "
-            "model's settled gate voltage as the preset, one run an input. The inputs lie "
+            "model/transistor_match.py then converted "
+            f"{len(EDGE_PLACES)} DC inputs with that run's corner files and the model's "
+            "settled gate voltage as the preset, in six chains of one run each, as the "
+            "model's lag is taken: two warm-up ramps, then one input a ramp in ascending "
+            "order. The inputs lie "
             "in quarter-LSB steps on odd eighths of an LSB (0.375 to 4.625, 511.375 to "
             "512.625 and 1019.625 to 1023.875 LSB above VREF_INIT), none of them a place "
-            "at which the model takes its comparator lag. Ramp 2's trip time is read; "
-            "edge c is where that trip reaches c + LAT - 2 clocks, interpolated between "
+            "at which the model takes its comparator lag. Each input's trip time is "
+            "read; edge c is where that trip reaches c + LAT - 2 clocks, interpolated between "
             "the two neighbouring inputs that straddle it. The model's edge is its own "
             "solution of the same condition. Places are in LSB of a 1 V span above "
             "VREF_INIT; a difference is model less channel."),
@@ -765,7 +767,7 @@ def write_edges(output):
         lines += ["", *paragraph(
             f"Codes 1 to 3 are {', '.join(f'{w:.3f}' for w in widths[0])} LSB wide in the "
             f"model and {', '.join(f'{w:.3f}' for w in widths[1])} in the channel; the "
-            f"channel's {len(EDGE_PLACES)} runs took {result['cpu_s'] / 60:.1f} CPU-minutes."), ""]
+            f"channel's runs took {result['cpu_s'] / 60:.1f} CPU-minutes."), ""]
     title = "Summary"
     lines += [title, "-" * len(title), ""]
     lines += rst_table(["corner", "worst edge", "difference (LSB)", "state"], summary) + [""]

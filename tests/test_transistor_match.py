@@ -462,3 +462,56 @@ def test_channel_edges_that_cannot_be_found_fail():
         match.channel_edges({1.0: 4.8, 1.5: None, 2.0: 5.4}, 6, [1])
     with pytest.raises(match.MatchError, match="twice"):
         match.channel_edges({1.0: 4.8, 1.5: 5.2, 2.0: 4.9, 2.5: 5.3}, 6, [1])
+
+
+# ----------------------------------------------------------------------------
+# Chained runs
+# ----------------------------------------------------------------------------
+
+def test_chains_deal_places_in_ascending_blocks():
+    assert match.chains([3, 1, 2, 4, 5], 2) == [[1.0, 2.0], [3.0, 4.0, 5.0]]
+    assert match.chains([5, 4, 3, 2, 1], 2) == [[1.0, 2.0], [3.0, 4.0, 5.0]]
+    assert match.chains([1, 2, 3, 4], 2) == [[1.0, 2.0], [3.0, 4.0]]
+    assert match.chains([2.5, 0.5], 6) == [[0.5], [2.5]]
+    with pytest.raises(match.MatchError, match="distinct"):
+        match.chains([1, 1.0], 2)
+    with pytest.raises(match.MatchError, match="jobs"):
+        match.chains([1, 2], 0)
+    with pytest.raises(match.MatchError):
+        match.chains([], 2)
+
+
+def test_chain_inputs_warm_up_and_repeat_after_a_jump():
+    # two warm-up ramps of the first input, then each input, repeated unread
+    # where the one before lies more than 4 LSB away, in either direction
+    assert match.chain_inputs([1.0, 2.0, 512.0, 515.0]) == [
+        (1.0, False), (1.0, False), (1.0, True), (2.0, True), (512.0, False), (512.0, True),
+        (515.0, True)]
+    assert match.chain_inputs([10.0, 5.0]) == [
+        (10.0, False), (10.0, False), (10.0, True), (5.0, False), (5.0, True)]
+    assert match.chain_inputs([3.0, 7.0]) == [(3.0, False), (3.0, False), (3.0, True), (7.0, True)]
+
+
+def test_chained_runs_read_each_place_in_its_own_ramp(tmp_path, monkeypatch):
+    # each run reports the inputs it was given; place p must be read in the
+    # ramp that converted it, after two warm-up ramps of the chain's first
+    seen = {}
+
+    def fake_run(folder, header, netlist, vdd, vpreset, inputs, lat, vref_init, vref_last, clock):
+        seen[folder.name] = inputs
+        return {f"t_comp{ramp}_clk": 1000.0 * ramp + (vin - 0.4) * 1024
+                for ramp, vin in enumerate(inputs, 1)}, 8.0
+
+    monkeypatch.setattr(match, "run_inputs", fake_run)
+    monkeypatch.setattr(match, "ramp_lag", lambda run, ramp, vin, vref_init: float(ramp))
+    for name in ("header.spice", "cells.spice"):
+        (tmp_path / name).write_text("* stand-in\n")
+    runs = match.chained_runs(tmp_path / "work", tmp_path / "header.spice", tmp_path / "cells.spice",
+                              VDD, 0.45, [40.0, 1.0, 30.0, 2.0], LAT, jobs=2)
+    assert list(runs) == [1.0, 2.0, 30.0, 40.0]
+    assert [round((vin - 0.4) * 1024, 6) for vin in seen["chain00"]] == [1.0, 1.0, 1.0, 2.0]
+    assert [round((vin - 0.4) * 1024, 6) for vin in seen["chain01"]] == [30.0, 30.0, 30.0, 40.0, 40.0]
+    assert runs[2.0]["lag_clk"] == 4.0 and runs[2.0]["t_comp_clk"] == pytest.approx(4002.0)
+    assert runs[1.0]["lag_clk"] == 3.0 and runs[30.0]["t_comp_clk"] == pytest.approx(3030.0)
+    assert runs[40.0]["lag_clk"] == 5.0 and runs[40.0]["t_comp_clk"] == pytest.approx(5040.0)
+    assert runs[40.0]["cpu_s"] == pytest.approx(4.0)
