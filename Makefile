@@ -78,8 +78,8 @@ model-records: layout
 	$(PYTHON) sweeps/record.py model
 
 # the model's code edges against the clock-free channel's at the three corners
-# and the crossings: the model at each (three at once), then 42 channel runs
-# a corner, six at a time, about 10 CPU-minutes a corner
+# and the crossings: the model at each (three at once), then 42 inputs a
+# corner in six chained channel runs, about 5 CPU-minutes a corner
 model-edges: layout
 	$(PYTHON) sweeps/record.py edges
 

@@ -295,10 +295,10 @@ Comparator stage 1 margin      at least 60     89.6           90.6           89.
 (deg)
 Comparator width (um)          at most 25,     25.0                                         drawn comparator
                                stretch
-INL (LSB)                      at most 1.5     0.45 (-)       0.46 (-)       0.40 (-)       model, both extracted
-DNL (LSB)                      at most 0.5     0.24 (-)       0.19 (-)       0.23 (-)       model, both extracted
+INL (LSB)                      at most 1.5     0.46 (-)       0.48 (-)       0.35 (-)       model, both extracted
+DNL (LSB)                      at most 0.5     0.19 (-)       0.19 (-)       0.17 (-)       model, both extracted
 Noise at mid-scale (LSB rms)   at most 0.5     0.39           0.37           0.45           model, estimate
-Model against transistors      at most 2       1                                            model and both blocks
+Model against transistors      at most 2       0                                            model and both blocks
 (LSB)
 Logic bench failures           0               0                                            RTL
 Unknown outputs after reset    0               0                                            RTL
@@ -388,13 +388,13 @@ below in clocks from the model bench of the run in 6.1.
 =====================================  =======  =========  ========
 Lag (clocks)                           tt       slow_cold  fast_hot
 =====================================  =======  =========  ========
-Largest over 0.5 to 24 LSB             3.30     3.28       2.98
-At 512 LSB                             3.32     3.33       2.98
-Largest over 1000 to 1024 LSB          11.40    6.89       5.47
-Inputs with no trip (of 28)            0        2          0
+Largest over 0.5 to 24 LSB             3.26     3.22       2.94
+At 512 LSB                             3.27     3.27       2.94
+Largest over 1000 to 1024 LSB          10.67    27.19      3.42
+Inputs with no trip (of 28)            0        1          0
 =====================================  =======  =========  ========
 
-The lag rises over the first two LSB (from 2.30 clocks at 0.5 LSB to 2.96
+The lag rises over the first two LSB (from 2.24 clocks at 0.5 LSB to 2.91
 at 2 LSB at tt) and grows steeply above about 1023 LSB, where the ramp has
 stopped and only the kick of ramp_on's fall reaches the input, which then
 trips late or not at all. The model counts an input with no trip as
@@ -403,9 +403,9 @@ never tripping. The widths of codes 1 to 4 are printed beside DNL.
 =========================  =======  =========  ========
 Code width (LSB)           tt       slow_cold  fast_hot
 =========================  =======  =========  ========
-Code 1                     0.81     0.82       0.83
-Code 2                     0.85     0.85       0.89
-Code 3                     0.94     0.93       0.95
+Code 1                     0.80     0.81       0.83
+Code 2                     0.85     0.86       0.90
+Code 3                     0.94     0.92       0.95
 Code 4                     0.97     0.97       0.99
 =========================  =======  =========  ========
 
@@ -419,14 +419,14 @@ Crossing           Process, supply,       INL (LSB)  DNL (LSB)  Noise       Code
 =================  =====================  =========  =========  ==========  ===========
 slow_cold_high     ss, 1.98 V, -40 C,     0.45 (-)   0.21 (-)   0.36        0.79
                    R and C high
-fast_hot_low       ff, 1.62 V, 85 C,      0.48 (-)   0.17 (-)   0.44        0.83
+fast_hot_low       ff, 1.62 V, 85 C,      0.45 (-)   0.17 (-)   0.44        0.83
                    R and C low
-ss_passives_low    ss, 1.62 V, -40 C,     0.35 (-)   0.20 (-)   0.40        0.84
+ss_passives_low    ss, 1.62 V, -40 C,     0.36 (-)   0.19 (-)   0.40        0.83
                    R and C low
-ff_passives_high   ff, 1.98 V, 85 C,      0.52 (-)   0.19 (-)   0.40        0.81
+ff_passives_high   ff, 1.98 V, 85 C,      0.53 (-)   0.19 (-)   0.40        0.81
                    R and C high
-sf_low_hot         sf, 1.62 V, 85 C       0.53 (-)   0.22 (-)   0.40        0.78
-fs_low_cold        fs, 1.62 V, -40 C      0.30 (-)   0.17 (-)   0.40        0.87
+sf_low_hot         sf, 1.62 V, 85 C       0.54 (-)   0.22 (-)   0.40        0.78
+fs_low_cold        fs, 1.62 V, -40 C      0.30 (-)   0.18 (-)   0.40        0.87
 Limit                                     1.5        0.5        0.5
 =================  =====================  =========  =========  ==========  ===========
 
@@ -435,9 +435,10 @@ edges 1 to 4, 512 and 1020 to 1023 at the three corners and the six
 crossings (``make model-edges``, model_edges.rst, run on the tree of the
 run in 6.1): 42 DC inputs on odd eighths of an LSB, none of them a place
 at which the model takes its lag, converted by the channel in the same way
-with each corner's files. The model's edges lie within 0.074 LSB of the channel's at
-edges 1 to 4 and within 0.261 LSB at every edge recorded (edge 1023 at
-tt), and its widths of codes 1 to 3 within 0.05 LSB of the channel's.
+with each corner's files. The model's edges lie within 0.065 LSB of the channel's at
+edges 1 to 4 and within 0.246 LSB at every edge recorded (edge 512 at
+fast_hot), and its widths of codes 1 to 3 within 0.067 LSB of the
+channel's.
 
 The drawn comparator trips sooner than it did with an az2 dummy on stage
 2's input (design notes 12.3). The figure shows the
@@ -454,7 +455,7 @@ those of the second ramp after release.
 
 =========  ====  ====  ====  ====  ====  ====  ====  ====  ====
 Ideal      4     12    51    300   512   750   972   1010  1019
-Model      4     12    51    300   513   751   972   1010  1019
+Model      4     12    51    300   512   750   972   1010  1019
 Channel    4     12    51    300   512   750   972   1010  1019
 =========  ====  ====  ====  ====  ====  ====  ====  ====  ====
 

@@ -515,11 +515,12 @@ kept in the repository.
 
    Against the channel's edges at inputs on odd eighths of an LSB, which
    the model's lag does not use (doc/model_edges.rst, ``make model-edges``
-   with the places of 13.4), the model's edges lie 0.01 to 0.06 LSB low at
-   edges 1 to 4, 0.12 LSB low at 512 and 0.07 to 0.10 LSB high at 1020 to
-   1023 at this crossing, and within 0.074 LSB at edges 1 to 4 and 0.261
-   LSB at every edge over the three corners and six crossings. Much of it
-   is the ramp: at this crossing the settled-ramp deck, whose load is one
+   with the places of 13.4 and the chained runs of 13.6), the model's edges
+   lie within 0.061 LSB of the channel's at edges 1 to 4, 0.21 LSB low at
+   512 and 0.08 to 0.09 LSB low at 1020 to 1023 at this crossing, and
+   within 0.065 LSB at edges 1 to 4 and 0.246 LSB at every edge over the
+   three corners and six crossings. Part of it is the ramp: at this
+   crossing the settled-ramp deck, whose load is one
    comparator's capacitors without its switches, holds the start 0.06 mV
    higher and spans 0.14 mV less than the channel's second ramp, which
    moves the edges by their place and leaves INL and DNL nearly as they
@@ -588,5 +589,7 @@ kept in the repository.
    first input, and convert an input once unread before reading it where
    the input before lies more than 4 LSB away, so every reading follows a
    conversion of a nearby input, as under a steady DC input. The code-edge
-   record reads the channel's trips the same way.
+   record reads the channel's trips the same way. With these runs, and the
+   crossings run two corners at a time, the fresh-clone .ci/run took
+   1,585 s.
 

@@ -37,14 +37,15 @@ with estimated wire loads.
 ## Results
 
 The figures below come from the `signoff run` of each configuration inside
-one .ci/run on a fresh clone of commit be2229a (2026-12-23, empty HOME,
-nothing else running), which took 1,583 s; the commits after it change
-only the docs. Corners are tt (tt, 1.8 V, 27 C), slow_cold (ss,
+one .ci/run on a fresh clone of commit 106204d (2026-12-23, empty HOME,
+nothing else running), which took 1,585 s; the commits after it change
+only the docs and a Makefile comment. Corners are tt (tt, 1.8 V, 27 C), slow_cold (ss,
 1.62 V, -40 C, high R and C) and fast_hot (ff, 1.98 V, 85 C, low R and C).
 Mismatch rows give the range of 10 fixed-seed samples. The source column
 says whether a figure comes from an extracted layout, a schematic or the
-model. All three configurations gave SIGNOFF PASS in that run: every row is
-met at every corner, and the planted faults are caught.
+model. All four configurations gave SIGNOFF PASS in that run: every row is
+met at every corner and at the six crossings, and the planted faults are
+caught.
 
 | Row | Limit | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
@@ -63,19 +64,41 @@ met at every corner, and the planted faults are caught.
 | comparator_stability (deg) | at least 60 | 89.6 | 90.6 | 89.3 | extracted comparator, loop broken between X and X_GATE |
 | comparator_stability_extracted (deg) | at least 60 | 89.6 | 90.6 | 89.3 | the same deck in comparator.toml |
 | comparator_width (um) | at most 25, stretch | 25.0 | | | drawn comparator |
-| inl (LSB, magnitude) | at most 1.5 | 0.45 | 0.46 | 0.40 | model, both blocks extracted |
-| dnl (LSB, magnitude) | at most 0.5 | 0.24 | 0.19 | 0.23 | model, both blocks extracted |
+| inl (LSB, magnitude) | at most 1.5 | 0.46 | 0.48 | 0.35 | model with the lag of the clock-free channel, both blocks extracted |
+| dnl (LSB, magnitude) | at most 0.5 | 0.19 | 0.19 | 0.17 | the same |
 | noise (LSB rms) | at most 0.5 | 0.39 | 0.37 | 0.45 | model, estimate from .noise and kT/C |
-| model_match (LSB) | at most 2 | 1 | | | model against the clock-free channel, both blocks extracted |
+| model_match (LSB) | at most 2 | 0 | | | model against the clock-free channel, both blocks extracted |
 | logic_bench, logic_reset | 0 | 0, 0 | | | Icarus RTL bench |
 | flow_violations | 0 | 0 | | | stock OpenROAD flow, slow and fast corners |
 | flow_setup_slack (ns) | at least 0 | 8.49 | | | the same, 5 % derate |
 | flow_hold_slack (ns) | at least 0 | 0.195 | | | the same, 5 % derate |
 
+The model's rows are also kept at six crossings of the specification's
+ranges (signoff/crossings.toml, including the locked
+crossings.limits.toml), in the same run:
+
+| Row | Limit | slow_cold_high | fast_hot_low | ss_passives_low | ff_passives_high | sf_low_hot | fs_low_cold |
+|---|---|---|---|---|---|---|---|
+| inl_crossings (LSB, magnitude) | at most 1.5 | 0.45 | 0.45 | 0.36 | 0.53 | 0.54 | 0.30 |
+| dnl_crossings (LSB, magnitude) | at most 0.5 | 0.21 | 0.17 | 0.19 | 0.19 | 0.22 | 0.18 |
+| noise_crossings (LSB rms) | at most 0.5 | 0.36 | 0.44 | 0.40 | 0.40 | 0.40 | 0.40 |
+
+The crossings are ss at 1.98 V and -40 C with R and C high, ff at 1.62 V
+and 85 C with R and C low, ss at 1.62 V and -40 C with R and C low, ff at
+1.98 V and 85 C with R and C high, sf at 1.62 V and 85 C, and fs at
+1.62 V and -40 C; every figure there is from the model with both blocks
+extracted.
+
 The codes of the five DC inputs (ideal 51, 300, 512, 750, 972) were 51 300
 512 750 972 at tt, 51 300 512 750 973 at slow_cold and 51 300 512 749 971
-at fast_hot. The comparator lags the crossing by 3.2 to 3.4 clocks at
-mid-scale, and the model carries that lag code by code into INL and DNL.
+at fast_hot. The comparator lags the crossing by 2.94 to 3.27 clocks at
+512 LSB, as the clock-free channel gives it, and the model solves each
+code edge at its own input with that lag. Against the clock-free
+channel's own code edges (`make model-edges` on commit 106204d,
+doc/model_edges.rst: edges 1 to 4, 512 and 1020 to 1023 at the three
+corners and six crossings, on inputs that the lag does not use), the
+model's edges lie within 0.065 LSB at edges 1 to 4 and within 0.246 LSB at
+every edge (edge 512 at fast_hot).
 The noise terms, the ramp's own shape and the records outside CI are in
 doc/datasheet.rst.
 
