@@ -378,7 +378,8 @@ trip lag from the clock-free channel (extracted core and comparator on the
 shared bias, the channel's phase drivers, phases from the count table of
 rtl/adc_ctrl.sv): 28 DC inputs from 0.5 to 1024 LSB above VREF_INIT,
 converted one a ramp in ascending order in two runs after two warm-up
-ramps each, the lag running from the first time the run's own RAMP
+ramps each, and once unread first where the input before lies more than
+4 LSB away, the lag running from the first time the run's own RAMP
 reaches the input to the rise of COMP. A code
 edge c lies at the input whose crossing plus the lag at that input meets
 the edge that ends count c + LAT - 3. INL and DNL are taken over all 1023
@@ -539,6 +540,16 @@ model_edges.rst        make model-edges  the model's code edges 1 to 4, 512 and 
 linearity.rst          make linearity    33 inputs at tt on the clock-free channel, equal to
                                          ideal; model within one code of it
 =====================  ================  ===================================================
+
+crossings.rst was written on the tree of commit 52b18a8, whose short
+benches and cells are those of the run in 6.1; model_records.rst and
+model_edges.rst on the tree of commit 106204d, the run in 6.1 (from the
+model runs of the edges record, ``record.py model --from-edges``).
+mismatch.rst and linearity.rst were written on the tree of commit
+9a02c26, whose netlists are those of 6.1; the one later layout change
+(commit 9cfc949) is recorded in its commit as leaving the GDS unchanged
+by XOR, which was not checked again here. linearity.rst used the model
+before it took its lag from the channel.
 
 The comparator block bench at the crossings, on the extracted comparator,
 gave trip delays of 2.0 to 3.7 clocks with a spread over codes of 0.68 to

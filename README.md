@@ -109,8 +109,8 @@ matches in LVS (66 devices after merging, 26 ports), measures 25.0 x
 265.8 um (6,645 um2) and carries 578 fF of wiring capacitance, of which
 53.7 fF is on X (datasheet, section 5.2).
 
-The gain spread of columns was recorded outside CI (`make gain-spread`,
-doc/mismatch.rst): over 20 fixed mismatch seeds at tt, with both blocks
+The gain spread of columns was recorded outside CI (`make gain-spread` on
+commit 9a02c26, whose netlists are those of 106204d; doc/mismatch.rst): over 20 fixed mismatch seeds at tt, with both blocks
 extracted, the code of a 1.35 V input (ideal 972) has a mean of 972.15 and
 a sigma of 1.95 LSB (worst 968), the VREF_LAST test code a mean of 1022.45
 (worst 1019) and the VREF_INIT test code 0 in every seed. Of the 1.93 LSB
