@@ -119,7 +119,8 @@ def ramp_linearity(counts, vref_init, vref_last):
     to the samples at counts 6 to 1023, which leaves the start out of it. The
     start is the worst distance from that line over counts 0 to 5, the DNL the
     worst step between adjacent counts less one LSB, and the INL the worst
-    distance from the line over counts 0 to 1023. Each keeps its sign.
+    distance from the line over counts 0 to 1023. Each keeps its sign. Count
+    1's own distance is given too, the first count after the held start.
     """
     values = list(counts)
     if len(values) != adc_codes:
@@ -141,6 +142,7 @@ def ramp_linearity(counts, vref_init, vref_last):
     steps = [(values[count + 1] - values[count]) / lsb - 1 for count in range(adc_codes - 1)]
     return {
         "ramp_start_lsb": worst(distance[:ramp_start_counts]),
+        "ramp_count1_lsb": distance[1],
         "ramp_dnl_lsb":   worst(steps),
         "ramp_inl_lsb":   worst(distance),
     }

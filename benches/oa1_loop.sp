@@ -1,185 +1,170 @@
-oa1_loop  OA1 phase margin in the reset, ramp and hold loops
+oa1_loop  OA1 phase margin on the drawn core in each state of the channel
 * ----------------------------------------------------------------------------
-* oa1_loop.sp  OA1 loop gain with reset, ramp and hold loads
+* oa1_loop.sp  drawn OA1 loop gain in the reset, ramp, hold and track states
 * ----------------------------------------------------------------------------
-* Each loop is broken at the XINN gate. A voltage injection alone reads the
-* margin 9 to 15 degrees high here, because the gate of the 160 um2 input
-* device loads the network noticeably at the crossing. A current injection is
-* therefore run at the same point and the two are combined (Middlebrook's
-* double injection).
+* benches/oa1_loop.py fills in the include paths and writes the channel whose
+* core has OA1's inverting-input gates on a port of their own (inn), beside
+* sum. Each loop is broken there, between the gates and the rest of the sum
+* net. A voltage injection alone reads high because the 160 um2 gates load
+* the network at the crossing, so a current injection is run at the same
+* point and the two are combined (Middlebrook's double injection).
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include cells/bias.spice
-.include cells/oa1.spice
+.include @HEADER@
+.include @NETLIST@
+.include @PHASE_DRIVER@
+.include @CHANNEL@
 
-
-.param v_init=0.4  v_ramp=0.9  v_hold=1.4  i_sink=97.6n
-
-* ----------------------------------------------------------------------------
-* Loads common to the three loops
-* ----------------------------------------------------------------------------
-* CR, the reset switch, the sink cascodes and the comparator's C2 side
-.subckt ramp_loads ramp sum rst rst_b ramp_on ramp_off AVDD AVSS i_sink=97.6n
-
-* CR, 24 units
-XCR1   sum  ramp  sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
-XCR2   sum  ramp  sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
-XCR3   sum  ramp  sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
-XCR4   sum  ramp  sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
-XCR5   sum  ramp  sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
-XCR6   sum  ramp  sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
-XCR7   sum  ramp  sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
-XCR8   sum  ramp  sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
-XCR9   sum  ramp  sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
-XCR10  sum  ramp  sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
-XCR11  sum  ramp  sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
-XCR12  sum  ramp  sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
-XCR13  sum  ramp  sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
-XCR14  sum  ramp  sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
-XCR15  sum  ramp  sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
-XCR16  sum  ramp  sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
-XCR17  sum  ramp  sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
-XCR18  sum  ramp  sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
-XCR19  sum  ramp  sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
-XCR20  sum  ramp  sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
-XCR21  sum  ramp  sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
-XCR22  sum  ramp  sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
-XCR23  sum  ramp  sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
-XCR24  sum  ramp  sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
-
-* ramp_rst and its half-size dummy
-XRST   ramp  rst    sum   AVSS  sky130_fd_pr__nfet_01v8 W=1   L=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58
-XRSTD  sum   rst_b  sum   AVSS  sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58  ps=1.58
-
-* sink cascodes, steered
-XCASR  sum   ramp_on   cas  AVSS  sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XCASD  AVDD  ramp_off  cas  AVSS  sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-Isink  cas   AVSS  {i_sink}
-
-* C2 to X, C1 from X to the low-impedance input side
-XC2a   x    ramp  sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
-XC2b   x    ramp  sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
-XC2c   x    ramp  sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
-XC2d   x    ramp  sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
-XC2e   x    ramp  sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
-XC1a   x    s     sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
-XC1b   x    s     sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
-XC1c   x    s     sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
-XC1d   x    s     sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
-XC1e   x    s     sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
-Cx     x    AVSS  100f
-Rx     x    xdc   1G
-Vx     xdc  AVSS  0.8
-Rs     s    sdc   1k
-Vs     sdc  AVSS  0.9
-
-* wiring of the drawn core, from its extracted netlist: RAMP 428 fF to the
-* supplies, the summing node 206 fF, and 61 fF between the two beside CR
-Cx_rmp ramp  AVSS  428f
-Cx_sum sum   AVSS  206f
-Cx_sr  sum   ramp  61f
-
-* wiring of the drawn comparator, from its extracted netlist: RAMP 55.2 fF,
-* of which 32.3 fF to the supplies and quiet nets (C2's bottom plate), 14.0
-* fF to X and 8.9 fF to S; S 64.9 fF, of which 41.8 fF to the supplies,
-* references and quiet nets (C1's bottom plate) and 14.3 fF to X
-Cc_rmp ramp  AVSS  32.3f
-Cc_rx  ramp  x     14.0f
-Cc_rs  ramp  s     8.9f
-Cc_s   s     AVSS  41.8f
-Cc_sx  s     x     14.3f
-
-* channel wiring between the blocks, the estimate of cells/adc_channel.spice
-Cw_rmp ramp  AVSS  50f
-
-.ends ramp_loads
+.param vref_init=0.4 vref_last=1.4 vpreset=0.335 vin=0.9
 
 * ----------------------------------------------------------------------------
-* Bias and reference
+* One channel held in one state
 * ----------------------------------------------------------------------------
-Vdd    AVDD   0  {vdd}
-Ibias  AVDD   nbias  1u
-Xbias  nbias  pbias  vcasc  vcmp  AVDD  0  bias
+* Every phase is a DC level into its phase driver. preset stays closed in
+* every state, because G floats on Cg in operation and needs a DC level
+* here. VPRESET sits below the settled gate voltage, so the sink draws less
+* than its ramp current, and the switch touches neither RAMP nor sum.
+.subckt loop_state ramp sum inn avdd dvdd
++ params: ramp_on=0 ramp_rst=0 p_track=0 q_track=0 p_ref=0 az1=0 az2=0 sample=0 hold_ref=1
 
-Vinit  init_src  0  {v_init}
-Rinit  init_src  inp  1k
-Von    hi  0  {vdd}
+Iibias  avdd     ibias 1u
+Vinit   init_src 0 {vref_init}
+Vlast   last_src 0 {vref_last}
+Vpreset pre_src  0 {vpreset}
+Rinit   init_src vref_init 1k
+Rlast   last_src vref_last 1k
+Rpreset pre_src  vpreset   10k
+Vvin    vin_src  0 {vin}
+Rvin    vin_src  vin 1k
+Cvin    vin      0 100f
+
+Vramp_on  ph_ramp_on  0 {ramp_on*vdd}
+Vramp_rst ph_ramp_rst 0 {ramp_rst*vdd}
+Vp_track  ph_p_track  0 {p_track*vdd}
+Vq_track  ph_q_track  0 {q_track*vdd}
+Vp_ref    ph_p_ref    0 {p_ref*vdd}
+Vq_share  ph_q_share  0 0
+Vq_hold   ph_q_hold   0 {vdd}
+Vpreset_p ph_preset   0 {vdd}
+Vaz1      ph_az1      0 {az1*vdd}
+Vaz2      ph_az2      0 {az2*vdd}
+Vsample   ph_sample   0 {sample*vdd}
+Vhold_ref ph_hold_ref 0 {hold_ref*vdd}
+Vsel_init ph_sel_init 0 0
+Vsel_last ph_sel_last 0 0
+Vcomp_en  ph_comp_en  0 {vdd}
+
+Xch vin vref_init vref_last vpreset ibias comp
++ ph_ramp_on ph_ramp_rst ph_p_track ph_q_track ph_p_ref ph_q_share ph_q_hold ph_preset
++ ph_az1 ph_az2 ph_sample ph_hold_ref ph_sel_init ph_sel_last ph_comp_en
++ avdd 0 dvdd 0 ramp sum inn adc_channel_probe
+.ends loop_state
+
+Vavdd avdd 0 {vdd}
+Vdvdd dvdd 0 {vdd}
 
 * ----------------------------------------------------------------------------
-* Reset loop: ramp_rst closed, OA1 a follower
+* Reset: ramp_rst closed, OA1 a follower, both comparator stages auto-zeroed
 * ----------------------------------------------------------------------------
-* series voltage and shunt current injections at the XINN gate
-Xa_rst    inp  gate_rst  ramp_rst  pbias  AVDD  0  oa1
-Vp_rst    gate_rst  sum_rst  dc 0  ac 1
-Ip_rst    0  gate_rst  dc 0  ac 0
-Xl_rst    ramp_rst  sum_rst  hi  0  0  vcasc  AVDD  0  ramp_loads i_sink={i_sink}
+Xs_reset  ramp_reset sum_reset gate_reset avdd dvdd loop_state
++ ramp_rst=1 p_ref=1 az1=1 az2=1 sample=1 hold_ref=0
+Vp_reset  gate_reset sum_reset dc 0 ac 1
+Ip_reset  0 gate_reset dc 0 ac 0
 
 * ----------------------------------------------------------------------------
-* Ramp loop: reset open, sink on, CR the only feedback
+* Ramp: sink on, CR the only feedback, at three levels of RAMP
 * ----------------------------------------------------------------------------
-* The inductor closes the loop at DC only and sets RAMP to v_ramp. It is an
-* open circuit from 1 kHz up.
-Xa_ramp   inp  gate_ramp  ramp_ramp  pbias  AVDD  0  oa1
-Vp_ramp   gate_ramp  sum_ramp  dc 0  ac 1
-Ip_ramp   0  gate_ramp  dc 0  ac 0
-Xl_ramp   ramp_ramp  sum_ramp  0  hi  vcasc  0  AVDD  0  ramp_loads i_sink={i_sink}
-Ldc_ramp  ramp_ramp  dc_ramp  1e9
-Vdc_ramp  dc_ramp  sum_ramp  {v_ramp-v_init}
+* The inductor closes the loop at DC only and sets RAMP. It is an open
+* circuit from 1 kHz up.
+Xs_ramp_low  ramp_ramp_low sum_ramp_low gate_ramp_low avdd dvdd loop_state ramp_on=1
+Vp_ramp_low  gate_ramp_low sum_ramp_low dc 0 ac 1
+Ip_ramp_low  0 gate_ramp_low dc 0 ac 0
+L_ramp_low   ramp_ramp_low dc_ramp_low 1e9
+V_ramp_low   dc_ramp_low sum_ramp_low {0.45-vref_init}
+
+Xs_ramp_mid  ramp_ramp_mid sum_ramp_mid gate_ramp_mid avdd dvdd loop_state ramp_on=1
+Vp_ramp_mid  gate_ramp_mid sum_ramp_mid dc 0 ac 1
+Ip_ramp_mid  0 gate_ramp_mid dc 0 ac 0
+L_ramp_mid   ramp_ramp_mid dc_ramp_mid 1e9
+V_ramp_mid   dc_ramp_mid sum_ramp_mid {0.9-vref_init}
+
+Xs_ramp_high ramp_ramp_high sum_ramp_high gate_ramp_high avdd dvdd loop_state ramp_on=1
+Vp_ramp_high gate_ramp_high sum_ramp_high dc 0 ac 1
+Ip_ramp_high 0 gate_ramp_high dc 0 ac 0
+L_ramp_high  ramp_ramp_high dc_ramp_high 1e9
+V_ramp_high  dc_ramp_high sum_ramp_high {1.35-vref_init}
 
 * ----------------------------------------------------------------------------
-* Hold loop: ramp loop plus Cf, its far plate on the OA2 follower
+* Hold: sink dumped, RAMP at its end, before and after the track
 * ----------------------------------------------------------------------------
-Xa_hold   inp  gate_hold  ramp_hold  pbias  AVDD  0  oa1
-Vp_hold   gate_hold  sum_hold  dc 0  ac 1
-Ip_hold   0  gate_hold  dc 0  ac 0
-Xl_hold   ramp_hold  sum_hold  0  hi  0  vcasc  AVDD  0  ramp_loads i_sink={i_sink}
-Ldc_hold  ramp_hold  dc_hold  1e9
-Vdc_hold  dc_hold  sum_hold  {v_hold-v_init}
+Xs_hold  ramp_hold sum_hold gate_hold avdd dvdd loop_state
+Vp_hold  gate_hold sum_hold dc 0 ac 1
+Ip_hold  0 gate_hold dc 0 ac 0
+L_hold   ramp_hold dc_hold 1e9
+V_hold   dc_hold sum_hold {vref_last-vref_init}
 
-* Cf, 4 units, bottom plate on the RAMP side
-XCf1      q  ramp_hold  sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
-XCf2      q  ramp_hold  sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
-XCf3      q  ramp_hold  sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
-XCf4      q  ramp_hold  sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
-Cb_cf     ramp_hold  0  12f
-* follower output and switch, estimate
-Rq        q  q_src  10k
-Vq        q_src  0  0.5
+* ----------------------------------------------------------------------------
+* Track: hold with Cf on RAMP through p_track, Q on the OA2 output
+* ----------------------------------------------------------------------------
+Xs_track ramp_track sum_track gate_track avdd dvdd loop_state p_track=1 q_track=1
+Vp_track gate_track sum_track dc 0 ac 1
+Ip_track 0 gate_track dc 0 ac 0
+L_track  ramp_track dc_track 1e9
+V_track  dc_track sum_track {vref_last-vref_init}
 
 * ----------------------------------------------------------------------------
 * Analysis; benches/measure.py takes the margins from the written loop gains
 * ----------------------------------------------------------------------------
 .control
 set num_threads=1
-save v(gate_rst) v(sum_rst) i(vp_rst) v(gate_ramp) v(sum_ramp) i(vp_ramp) v(gate_hold) v(sum_hold) i(vp_hold)
+save v(gate_reset) v(sum_reset) i(vp_reset) v(gate_ramp_low) v(sum_ramp_low) i(vp_ramp_low)
++ v(gate_ramp_mid) v(sum_ramp_mid) i(vp_ramp_mid) v(gate_ramp_high) v(sum_ramp_high) i(vp_ramp_high)
++ v(gate_hold) v(sum_hold) i(vp_hold) v(gate_track) v(sum_track) i(vp_track)
 
 * voltage injection
 ac dec 40 1k 1g
 set vinj = $curplot
 
 * current injection
-alter @vp_rst[acmag]=0
-alter @vp_ramp[acmag]=0
+alter @vp_reset[acmag]=0
+alter @vp_ramp_low[acmag]=0
+alter @vp_ramp_mid[acmag]=0
+alter @vp_ramp_high[acmag]=0
 alter @vp_hold[acmag]=0
-alter @ip_rst[acmag]=1
-alter @ip_ramp[acmag]=1
+alter @vp_track[acmag]=0
+alter @ip_reset[acmag]=1
+alter @ip_ramp_low[acmag]=1
+alter @ip_ramp_mid[acmag]=1
+alter @ip_ramp_high[acmag]=1
 alter @ip_hold[acmag]=1
+alter @ip_track[acmag]=1
 ac dec 40 1k 1g
 set iinj = $curplot
 
 * loop gains
-let tv_rst  = -{$vinj}.v(sum_rst)/{$vinj}.v(gate_rst)
-let tv_ramp = -{$vinj}.v(sum_ramp)/{$vinj}.v(gate_ramp)
-let tv_hold = -{$vinj}.v(sum_hold)/{$vinj}.v(gate_hold)
-let ti_rst  = {$iinj}.i(vp_rst)/(1-{$iinj}.i(vp_rst))
-let ti_ramp = {$iinj}.i(vp_ramp)/(1-{$iinj}.i(vp_ramp))
-let ti_hold = {$iinj}.i(vp_hold)/(1-{$iinj}.i(vp_hold))
-let t_rst   = (tv_rst*ti_rst-1)/(tv_rst+ti_rst+2)
-let t_ramp  = (tv_ramp*ti_ramp-1)/(tv_ramp+ti_ramp+2)
-let t_hold  = (tv_hold*ti_hold-1)/(tv_hold+ti_hold+2)
-wrdata reset.txt t_rst
-wrdata ramp.txt t_ramp
+let tv = -{$vinj}.v(sum_reset)/{$vinj}.v(gate_reset)
+let ti = {$iinj}.i(vp_reset)/(1-{$iinj}.i(vp_reset))
+let t_reset = (tv*ti-1)/(tv+ti+2)
+wrdata reset.txt t_reset
+let tv = -{$vinj}.v(sum_ramp_low)/{$vinj}.v(gate_ramp_low)
+let ti = {$iinj}.i(vp_ramp_low)/(1-{$iinj}.i(vp_ramp_low))
+let t_ramp_low = (tv*ti-1)/(tv+ti+2)
+wrdata ramp_low.txt t_ramp_low
+let tv = -{$vinj}.v(sum_ramp_mid)/{$vinj}.v(gate_ramp_mid)
+let ti = {$iinj}.i(vp_ramp_mid)/(1-{$iinj}.i(vp_ramp_mid))
+let t_ramp_mid = (tv*ti-1)/(tv+ti+2)
+wrdata ramp_mid.txt t_ramp_mid
+let tv = -{$vinj}.v(sum_ramp_high)/{$vinj}.v(gate_ramp_high)
+let ti = {$iinj}.i(vp_ramp_high)/(1-{$iinj}.i(vp_ramp_high))
+let t_ramp_high = (tv*ti-1)/(tv+ti+2)
+wrdata ramp_high.txt t_ramp_high
+let tv = -{$vinj}.v(sum_hold)/{$vinj}.v(gate_hold)
+let ti = {$iinj}.i(vp_hold)/(1-{$iinj}.i(vp_hold))
+let t_hold = (tv*ti-1)/(tv+ti+2)
 wrdata hold.txt t_hold
+let tv = -{$vinj}.v(sum_track)/{$vinj}.v(gate_track)
+let ti = {$iinj}.i(vp_track)/(1-{$iinj}.i(vp_track))
+let t_track = (tv*ti-1)/(tv+ti+2)
+wrdata track.txt t_track
 .endc
 
 .end

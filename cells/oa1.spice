@@ -68,11 +68,34 @@ XSOURCE22 out   pbias AVDD  AVDD  sky130_fd_pr__pfet_01v8     W=2  L=2 nf=1 ad=0
 
 * compensation
 * Rz sets the level of the loop gain between its zero and the output pole.
-* A larger Rz settles the ramp start faster at fast_hot and takes margin from
-* the reset loop at slow_cold. 105 kOhm holds the start within 0.07 LSB of its
-* line from count 1 on the schematic, and leaves 69.6 degrees in that loop. A poly resistor is used
-* because a triode device spreads 2:1 over the corners.
-XRZ       n1    nz    AVSS        sky130_fd_pr__res_high_po   W=0.35 L=105
+* A larger Rz settles the ramp start faster at fast_hot and adds margin to
+* the track loop there, but takes margin from the ramp loop at slow_cold.
+* 105 kOhm holds the start within 0.07 LSB of its line from count 1 on the
+* schematic. A poly resistor is used because a triode device spreads 2:1
+* over the corners.
+* Rz is drawn as 20 series segments, and each segment's contact ends add
+* about 0.96 kOhm, so 86.6 um of poly makes the 105 kOhm at tt. It is written
+* here as drawn, so that the schematic carries the same ends.
+XRZ1    n1    rz1   AVSS        sky130_fd_pr__res_high_po   W=0.35 L=4.33
+XRZ2    rz1   rz2   AVSS        sky130_fd_pr__res_high_po   W=0.35 L=4.33
+XRZ3    rz2   rz3   AVSS        sky130_fd_pr__res_high_po   W=0.35 L=4.33
+XRZ4    rz3   rz4   AVSS        sky130_fd_pr__res_high_po   W=0.35 L=4.33
+XRZ5    rz4   rz5   AVSS        sky130_fd_pr__res_high_po   W=0.35 L=4.33
+XRZ6    rz5   rz6   AVSS        sky130_fd_pr__res_high_po   W=0.35 L=4.33
+XRZ7    rz6   rz7   AVSS        sky130_fd_pr__res_high_po   W=0.35 L=4.33
+XRZ8    rz7   rz8   AVSS        sky130_fd_pr__res_high_po   W=0.35 L=4.33
+XRZ9    rz8   rz9   AVSS        sky130_fd_pr__res_high_po   W=0.35 L=4.33
+XRZ10   rz9   rz10  AVSS        sky130_fd_pr__res_high_po   W=0.35 L=4.33
+XRZ11   rz10  rz11  AVSS        sky130_fd_pr__res_high_po   W=0.35 L=4.33
+XRZ12   rz11  rz12  AVSS        sky130_fd_pr__res_high_po   W=0.35 L=4.33
+XRZ13   rz12  rz13  AVSS        sky130_fd_pr__res_high_po   W=0.35 L=4.33
+XRZ14   rz13  rz14  AVSS        sky130_fd_pr__res_high_po   W=0.35 L=4.33
+XRZ15   rz14  rz15  AVSS        sky130_fd_pr__res_high_po   W=0.35 L=4.33
+XRZ16   rz15  rz16  AVSS        sky130_fd_pr__res_high_po   W=0.35 L=4.33
+XRZ17   rz16  rz17  AVSS        sky130_fd_pr__res_high_po   W=0.35 L=4.33
+XRZ18   rz17  rz18  AVSS        sky130_fd_pr__res_high_po   W=0.35 L=4.33
+XRZ19   rz18  rz19  AVSS        sky130_fd_pr__res_high_po   W=0.35 L=4.33
+XRZ20   rz19  nz    AVSS        sky130_fd_pr__res_high_po   W=0.35 L=4.33
 * 400 fF sets the unity-gain frequency at 6 to 10 MHz in the reset loop
 XCC       nz    out               sky130_fd_pr__cap_mim_m3_1  W=14 L=14 MF=1
 

@@ -161,7 +161,8 @@ Block              Contents                                                   AV
 bias               IBIAS diode (four W=1 L=4 units), 0.25 uA pfet units,      1.0 + 0.75
                    vcasc and vcmp branches
 oa1                two-stage Miller amplifier, lvt PMOS pair W=40 L=4,        7.0
-                   1.5 uA tail, 5.5 uA output, Rz 105 kOhm poly, Cc 0.4 pF
+                   1.5 uA tail, 5.5 uA output, Rz 105 kOhm poly in 20
+                   segments, Cc 0.4 pF
 ramp_source        nfet_01v8 W=25 L=8 sink (200 um2), steered W=2.5 L=0.5     0.1
                    cascodes, sum dummy, 0.83 pF on vcasc
 error_network      p_track, q_track, p_ref, q_share T-switch whose middle     0
@@ -185,14 +186,16 @@ adc_ctrl.sv        conversion FSM, 11-bit counter, synchronisers, test        DV
 -----------------------
 
 ramp_core is drawn by layout/ramp_core.py with klayout.db (``make layout``)
-and measures 484 x 211 um (bounding box of build/gds/ramp_core.gds). CR, Cf and Cg are one 13 x 13 array of 10 x 10 um
+and measures 480 x 211 um (bounding box of build/gds/ramp_core.gds). CR, Cf and Cg are one 13 x 13 array of 10 x 10 um
 cap_mim_m3_1 units with a ring of dummies tied to AVSS; the four Cf units
 sit round the centre among Cg and CR, and the CR units are placed
 symmetrically about the centre. G runs on met4 over Cg units only, so their
 AVSS plates shield it from the RAMP wiring, and the summing node runs alone
 on met5. The devices sit in one row below the array in guard rings, with the
 input pairs of OA1 and OA2 interdigitated between end dummies and the 200
-um2 sink in a ring of its own. The figure is drawn by layout/plot_layout.py.
+um2 sink in a ring of its own. OA1's pair sits next to its load ring and
+Rz, so the first stage's output n1 runs 67 um in a lane with nothing
+beside it and carries 20.5 fF of wiring. The figure is drawn by layout/plot_layout.py.
 
 .. image:: ramp_core_layout.png
 
@@ -267,9 +270,11 @@ signoff/ramp_core.toml, signoff/comparator.toml and signoff/crossings.toml
 inside the .ci/run named in the README. ramp_core and the comparator are simulated from their
 extracted layouts in every bench that uses them. The bias and the phase
 drivers are schematics with estimated wire loads, which is what signoff's
-words 'on the schematic' refer to. The OA1 and OA2 stability benches and the
-sink and OA2 noise runs simulate the schematics of those blocks with the
-extracted wiring of the drawn blocks as loads. The last column names the
+words 'on the schematic' refer to. The OA1 stability bench simulates the
+drawn OA1 inside the extracted core, its loop broken at the gates of its
+inverting input. The OA2 stability bench and the sink and OA2 noise runs
+simulate the schematics of those blocks with the extracted wiring of the
+drawn blocks as loads. The last column names the
 source of each figure. Mismatch figures
 give the range of 10 fixed-seed samples. The ideal code of an input is
 floor((VIN - VREF_INIT) / LSB) with LSB = 1 V / 1024, and the five DC inputs
@@ -278,10 +283,10 @@ sit mid-code at codes 51, 300, 512, 750 and 972.
 =============================  ==============  =============  =============  =============  ==========================
 Figure                         Limit           tt             slow_cold      fast_hot       Source
 =============================  ==============  =============  =============  =============  ==========================
-Ramp end error (mV)            -10 to 10       -0.34 to 0.82  -0.31 to 0.92  0.42 to 1.40   extracted, mismatch
-Ramp end error, stretch (mV)   -4 to 4         -0.34 to 0.82  -0.31 to 0.92  0.42 to 1.40   extracted, mismatch
-Adaptation in 16 ramps (mV)    at most 2       below 0.001    below 0.001    0.001          extracted
-Loop factor                    0.5 to 1.5      0.947          1.163          0.802          extracted
+Ramp end error (mV)            -10 to 10       -1.58 to 0.61  -1.69 to 0.55  -1.12 to 1.15  extracted, mismatch
+Ramp end error, stretch (mV)   -4 to 4         -1.58 to 0.61  -1.69 to 0.55  -1.12 to 1.15  extracted, mismatch
+Adaptation in 16 ramps (mV)    at most 2       below 0.001    below 0.001    below 0.001    extracted
+Loop factor                    0.5 to 1.5      0.945          1.162          0.801          extracted
 DC code error (LSB)            3 (tt), 12      0              1              1              both blocks extracted
 Codes of the DC inputs                         51 300 512     51 300 512     51 300 512     both blocks extracted
                                                750 972        750 973        749 971
@@ -289,14 +294,14 @@ Test code, VREF_INIT           0 to 12         0              0              0  
 Test code, VREF_LAST           1011 to 1023    1023           1023           1023           both blocks extracted
 Analog power (uW)              at most 30      27.4           23.3           31.0           both blocks extracted
                                (tt)
-OA1 phase margin (deg)         at least 60     72.3           69.7           66.9           schematic, extracted loads
+OA1 phase margin (deg)         at least 60     69.7           64.9           62.7           extracted core
 OA2 phase margin (deg)         at least 60     70.0           71.4           68.8           schematic, extracted loads
 Comparator stage 1 margin      at least 60     89.6           90.6           89.3           extracted comparator
 (deg)
 Comparator width (um)          at most 25,     25.0                                         drawn comparator
                                stretch
-INL (LSB)                      at most 1.5     0.46 (-)       0.48 (-)       0.35 (-)       model, both extracted
-DNL (LSB)                      at most 0.5     0.19 (-)       0.19 (-)       0.17 (-)       model, both extracted
+INL (LSB)                      at most 1.5     0.47 (-)       0.48 (-)       0.35 (-)       model, both extracted
+DNL (LSB)                      at most 0.5     0.21 (-)       0.22 (-)       0.18 (-)       model, both extracted
 Noise at mid-scale (LSB rms)   at most 0.5     0.39           0.37           0.45           model, estimate
 Model against transistors      at most 2       0                                            model and both blocks
 (LSB)
@@ -315,8 +320,8 @@ comparator's own configuration (bench comparator_loop), both on the same
 deck, which breaks the loop between X and X_GATE with double injection.
 Power at fast_hot is printed by the same bench but has no limit there. The
 drawn core has zero DRC errors in KLayout's deck and in Magic's full rules
-and matches its schematic in LVS (199 devices, 24 ports). Its wiring
-capacitance is 2245 fF and its area 101,900 um2. The drawn comparator is
+and matches its schematic in LVS (218 devices, 24 ports). Its wiring
+capacitance is 2210 fF and its area 101,100 um2. The drawn comparator is
 described in 5.2.
 
 With the drawn comparator the mid-code inputs read their ideal code at tt
@@ -335,21 +340,22 @@ rows.
 =============================================  =======  =========  ========
 Figure                                         tt       slow_cold  fast_hot
 =============================================  =======  =========  ========
-Settled end error (mV)                         -0.42    -0.32      0.17
+Settled end error (mV)                         -0.32    -0.26      0.19
 Settled gate voltage (V)                       0.4459   0.5326     0.3672
-Span error Vend - Vstart - 1 V (mV)            -0.74    -0.44      -0.05
+Span error Vend - Vstart - 1 V (mV)            -0.44    -0.44      0.03
 Preset gap (mV)                                110.9    197.6      32.2
-Count 0 from the line (LSB)                    0.89     0.92       0.88
-Worst step between counts less 1 LSB           -0.97    -1.08      -1.10
-RAMP undershoot at the reset (mV)              0.21     0.18       13.4
-Sink gate overshoot after the first P step     14.2     15.1       6.5
+Count 0 from the line (LSB)                    0.94     0.93       0.90
+Count 1 from the line (LSB)                    -0.07    -0.13      -0.19
+Worst step between counts less 1 LSB           -1.01    -1.06      -1.09
+RAMP undershoot at the reset (mV)              0.21     0.17       12.5
+Sink gate overshoot after the first P step     14.3     15.1       6.6
 (mV)
-Held-end spread over the DC conversions (mV)   0.042    0.050      0.028
+Held-end spread over the DC conversions (mV)   0.045    0.050      0.035
 =============================================  =======  =========  ========
 
 Count 0 is the held start level, which sits above the running line by the
 step that OA1's input needs to let the ramp run. From count 1 on the ramp
-lies within 0.08, 0.16 and 0.22 LSB of its line. The model takes the start
+lies within 0.07, 0.13 and 0.19 LSB of its line. The model takes the start
 and end of this ramp sampled every 5 ns, so the code edges near both ends
 carry them. The figure below shows both ends of the settled ramp of the
 model bench at each corner (``make model-records``, extracted core), drawn
@@ -357,11 +363,10 @@ by doc/model_plots.py. RAMP steps at count 1026 when p_track connects Cf.
 
 .. image:: ramp_ends.png
 
-The plots below come from doc/plots.py, run at the previous landing
-(commit 604b1b8); ramp_core and OA1 have changed in comments only since. It runs the
-ramp bench on the extracted core and the OA1 loop bench at tt in plain ngspice with the kit's
-tt library. That plain run reads the settled end about 0.3 mV above
-signoff's run of the same deck, whose model set-up differs.
+The plots below come from doc/plots.py (``make plots``) on this tree. It
+runs the ramp bench on the extracted core at tt in plain ngspice with the
+kit's tt library, whose model set-up differs from signoff's, and the OA1
+loop bench at tt through ``signoff sim``.
 
 .. image:: ramp_adaptation.png
 
@@ -389,13 +394,13 @@ below in clocks from the model bench of the run in 6.1.
 =====================================  =======  =========  ========
 Lag (clocks)                           tt       slow_cold  fast_hot
 =====================================  =======  =========  ========
-Largest over 0.5 to 24 LSB             3.26     3.22       2.94
-At 512 LSB                             3.27     3.27       2.94
-Largest over 1000 to 1024 LSB          10.67    27.19      3.42
+Largest over 0.5 to 24 LSB             3.25     3.22       2.94
+At 512 LSB                             3.27     3.27       2.92
+Largest over 1000 to 1024 LSB          10.42    21.59      3.48
 Inputs with no trip (of 28)            0        1          0
 =====================================  =======  =========  ========
 
-The lag rises over the first two LSB (from 2.24 clocks at 0.5 LSB to 2.91
+The lag rises over the first two LSB (from 2.18 clocks at 0.5 LSB to 2.92
 at 2 LSB at tt) and grows steeply above about 1023 LSB, where the ramp has
 stopped and only the kick of ramp_on's fall reaches the input, which then
 trips late or not at all. The model counts an input with no trip as
@@ -404,10 +409,10 @@ never tripping. The widths of codes 1 to 4 are printed beside DNL.
 =========================  =======  =========  ========
 Code width (LSB)           tt       slow_cold  fast_hot
 =========================  =======  =========  ========
-Code 1                     0.80     0.81       0.83
-Code 2                     0.85     0.86       0.90
-Code 3                     0.94     0.92       0.95
-Code 4                     0.97     0.97       0.99
+Code 1                     0.79     0.78       0.82
+Code 2                     0.87     0.88       0.90
+Code 3                     0.93     0.93       0.95
+Code 4                     0.98     0.97       0.99
 =========================  =======  =========  ========
 
 The model's rows are also kept at six crossings of the specification's
@@ -418,16 +423,16 @@ crossings.limits.toml), in the same run:
 Crossing           Process, supply,       INL (LSB)  DNL (LSB)  Noise       Code 1
                    temperature, passives                        (LSB rms)   width (LSB)
 =================  =====================  =========  =========  ==========  ===========
-slow_cold_high     ss, 1.98 V, -40 C,     0.45 (-)   0.21 (-)   0.36        0.79
+slow_cold_high     ss, 1.98 V, -40 C,     0.44 (-)   0.21 (-)   0.36        0.79
                    R and C high
-fast_hot_low       ff, 1.62 V, 85 C,      0.45 (-)   0.17 (-)   0.44        0.83
+fast_hot_low       ff, 1.62 V, 85 C,      0.44 (-)   0.17 (-)   0.44        0.83
                    R and C low
-ss_passives_low    ss, 1.62 V, -40 C,     0.36 (-)   0.19 (-)   0.40        0.83
+ss_passives_low    ss, 1.62 V, -40 C,     0.35 (-)   0.19 (-)   0.40        0.83
                    R and C low
-ff_passives_high   ff, 1.98 V, 85 C,      0.53 (-)   0.19 (-)   0.40        0.81
+ff_passives_high   ff, 1.98 V, 85 C,      0.55 (-)   0.24 (-)   0.40        0.76
                    R and C high
-sf_low_hot         sf, 1.62 V, 85 C       0.54 (-)   0.22 (-)   0.40        0.78
-fs_low_cold        fs, 1.62 V, -40 C      0.30 (-)   0.18 (-)   0.40        0.87
+sf_low_hot         sf, 1.62 V, 85 C       0.54 (-)   0.24 (-)   0.40        0.76
+fs_low_cold        fs, 1.62 V, -40 C      0.30 (-)   0.19 (-)   0.40        0.85
 Limit                                     1.5        0.5        0.5
 =================  =====================  =========  =========  ==========  ===========
 
@@ -436,9 +441,9 @@ edges 1 to 4, 512 and 1020 to 1023 at the three corners and the six
 crossings (``make model-edges``, model_edges.rst, run on the tree of the
 run in 6.1): 42 DC inputs on odd eighths of an LSB, none of them a place
 at which the model takes its lag, converted by the channel in the same way
-with each corner's files. The model's edges lie within 0.065 LSB of the channel's at
-edges 1 to 4 and within 0.246 LSB at every edge recorded (edge 512 at
-fast_hot), and its widths of codes 1 to 3 within 0.067 LSB of the
+with each corner's files. The model's edges lie within 0.069 LSB of the channel's at
+edges 1 to 4 and within 0.255 LSB at every edge recorded (edge 512 at
+fast_hot), and its widths of codes 1 to 3 within 0.039 LSB of the
 channel's.
 
 The drawn comparator trips sooner than it did with an az2 dummy on stage
@@ -460,12 +465,10 @@ Model      4     12    51    300   512   750   972   1010  1019
 Channel    4     12    51    300   512   750   972   1010  1019
 =========  ====  ====  ====  ====  ====  ====  ====  ====  ====
 
-A longer check at tt (``make linearity``, linearity.rst), run before the
-model took its lag on the channel and not run again since, converted 33
-inputs from code 1 to 1022 both ways: the channel's codes equal the ideal
-codes at every input, and that model's lay within one code of the
-channel's (one high from code 353 to 865). The model bench at every corner
-is recorded in model_records.rst.
+A longer check at tt (``make linearity``, linearity.rst) converted 33
+mid-code inputs from code 1 to 1022, one input a run, on the channel and
+with the model: both give the ideal code at every input. The model bench
+at every corner is recorded in model_records.rst.
 
 6.4 Noise
 ---------
@@ -537,8 +540,8 @@ model_records.rst      make              the model at every corner with all 1023
 model_edges.rst        make model-edges  the model's code edges 1 to 4, 512 and 1020 to
                                          1023 against the clock-free channel's at the
                                          three corners and six crossings (6.3)
-linearity.rst          make linearity    33 inputs at tt on the clock-free channel, equal to
-                                         ideal; model within one code of it
+linearity.rst          make linearity    33 inputs at tt on the clock-free channel and the
+                                         model, both equal to ideal
 =====================  ================  ===================================================
 
 crossings.rst was written on the tree of commit 52b18a8, whose short
@@ -570,13 +573,13 @@ the spread of the codes over the seeds.
 ===================  =====  =======  =====  =====
 Code                 Ideal  Mean     Sigma  Worst
 ===================  =====  =======  =====  =====
-1.35 V input         972    972.15   1.95   968
+1.35 V input         972    971.90   1.92   977
 Test code VREF_INIT  0      0.00     0.00   0
-Test code VREF_LAST  1023   1022.45  1.15   1019
+Test code VREF_LAST  1023   1022.50  1.10   1019
 ===================  =====  =======  =====  =====
 
-Of the 1.93 LSB sigma of the 1.35 V trip, 0.80 LSB follows the seed's
-ramp end and 1.73 LSB remains, mostly C1/C2 mismatch, near the 1.7 LSB
+Of the 1.96 LSB sigma of the 1.35 V trip, 0.84 LSB follows the seed's
+ramp end and 1.69 LSB remains, mostly C1/C2 mismatch, near the 1.7 LSB
 that 0.18 % at one sigma gives at code 972. Every seed meets the test code
 rows (worst 1019 against 1011).
 
@@ -592,7 +595,8 @@ copy of the project, and each is caught by the check named below.
 =======================================  ================================================  ==================
 Fault                                    Slip                                              Caught by
 =======================================  ================================================  ==================
-circuit_oa1_miller.patch                 OA1's Miller capacitor returned to n1, past Rz    oa1_stability
+circuit_oa1_miller.patch                 OA1's Miller capacitor returned to n1, past Rz,   oa1_stability
+                                         in the schematic and the drawn core
 layout_missing_via.patch                 one Cg unit drawn without its via3                LVS (ramp_core)
 layout_comparator_dummy_on_x.patch       the bottom C1/C2 dummy drawn with its top         LVS (comparator)
                                          plate on X

@@ -290,9 +290,8 @@ the model's trip-delay deck on edited copies of that extracted netlist.
    1.5 uA tail, a W=40 L=4 pair (gm/I 18 /V, 13 uS), a 5.5 uA output stage
    and Rz of 105 kOhm (7 uA in all, 3.6 uW more). The step that the ramp
    needs at OA1's input fell from 1.1 to 0.65 LSB (schematic), which shows as
-   the distance of count 0 from the line. With the extracted core's loads
-   the oa1_loop bench gives 72.5, 69.6 and 67.3 degrees (tt, slow_cold,
-   fast_hot).
+   the distance of count 0 from the line. The oa1_loop bench, on the drawn
+   OA1, gives 69.7, 64.9 and 62.7 degrees (tt, slow_cold, fast_hot; 14.1).
 
    The ramp is within 0.1 LSB of its line from count 1 on the schematic at
    every corner, but not on the extracted core, whose 206 fF on sum and 430
@@ -308,10 +307,15 @@ the model's trip-delay deck on edited copies of that extracted netlist.
    OA1 as above, extracted core                      -0.08     -0.16      -0.22
    Rz 120 kOhm, extracted core                       -0.04     -0.14      -0.17
    Rz 135 kOhm, extracted core                       +0.006    -0.24      -0.12
+   Rz drawn at 105 kOhm, n1 rerouted (14.1)          -0.07     -0.13      -0.19
    ================================================  ========  =========  ========
 
-   Rz of 120 kOhm leaves 60.2 degrees in the slow_cold reset loop and 135
-   kOhm 50.5 degrees, so Rz stays at 105 kOhm. Sweeps of the tail (1 to
+   The first extracted row was run with Rz drawn at 123.7 kOhm in place of
+   105 (14.1).
+
+   On the schematic bench of that time, Rz of 120 kOhm left 60.2 degrees in
+   the slow_cold reset loop and 135 kOhm 50.5 degrees, so Rz stays at 105
+   kOhm. Sweeps of the tail (1 to
    2 uA), the output stage (4 to 6 uA) and the pair (W=20 L=8 to W=60 L=3)
    on a short OA1, CR and sink deck, with the transistor sink, reached
    -0.03 to -0.09 LSB at fast_hot only with margins of 53 to 57 degrees.
@@ -593,3 +597,57 @@ kept in the repository.
    crossings run two corners at a time, the fresh-clone .ci/run took
    1,585 s.
 
+
+
+14. Drawn OA1
+=============
+
+The figures of this section come from ``signoff sim signoff/adc_channel.toml
+oa1_loop`` at the corner named, on the extracted ramp_core, and from copies
+of those runs' netlists with Rz's segment length or n1's wiring capacitors
+changed by hand, which are not kept in the repository. Resistances are the
+DC operating point of the kit's model.
+
+14.1 OA1's margin was taken on its schematic
+   The oa1_loop bench ran OA1's schematic, with the drawn core's wiring on
+   RAMP and sum as loads, and gave 72.3, 69.7 and 66.9 degrees (tt,
+   slow_cold, fast_hot). The drawn OA1 differed in two ways. Rz was drawn
+   as 20 series segments of 5.25 um, and the model gives each segment its
+   own contact ends, so the chain measured 123.7, 132.8 and 112.6 kOhm
+   against 105.4, 112.8 and 96.1 kOhm for the schematic's single device.
+   LVS merged the chain by its length and matched. n1 ran in a 172 um met2
+   lane between the tail1 and n2 lanes, from the load ring past the output
+   sources to Rz at the end of the row, and carried 40 fF of wiring, 9.2 fF
+   of it to n2, 6.6 fF to the tail and 2.7 fF to RAMP. Both lower the pole
+   of Rz with n1's capacitance toward the loop's crossing near 10 MHz.
+
+   The bench now opens the loop inside the extracted core, at the gates of
+   OA1's inverting-input devices, in a channel with the extracted
+   comparator, in the reset, ramp (RAMP at 0.45, 0.9 and 1.35 V), hold and
+   track states. On the old layout it gave 47.6 degrees at slow_cold (ramp
+   loop), 58.0 at tt (ramp loop) and 59.4 at fast_hot (track loop). On the
+   copies at slow_cold, Rz set to its design value alone gave 60.0 degrees
+   and n1's wiring cut to a quarter alone 55.1, and at fast_hot the design
+   Rz alone left the track loop at 58.9, because a smaller Rz takes its
+   zero away from the output pole that Cf lowers.
+
+   Rz's segments are now 4.33 um (86.6 um of poly), which measures 105.4,
+   113.2 and 95.9 kOhm, and the schematic lists the same 20 segments. OA1's
+   pair sits at the end of its PMOS ring next to the load ring and Rz, and
+   n1 has a lane with nothing beside it over its 67 um, with n2 two lanes
+   above. n1 carries 20.5 fF of wiring, of which 2.2 fF is to n2, 2.2 fF to
+   the tail and 1.1 fF to RAMP. The bench gives 69.7, 64.9 and 62.7 degrees,
+   the lowest being the track loop at tt and fast_hot and the ramp loop at
+   slow_cold. The Miller fault is now planted in the schematic and the
+   layout together, and the bench reads 33.9 degrees at tt with it.
+
+   Every row still holds at every corner. The ramp bench puts count 1 at
+   -0.07, -0.13 and -0.19 LSB from the line (10.1, -0.08, -0.16 and -0.22
+   before). The model's DNL rose at the fast crossings, to 0.24 LSB at ff,
+   1.98 V, 85 C with R and C high and at sf, 1.62 V, 85 C (0.19 and 0.22
+   before), where code 1 is now 0.76 LSB wide (0.81 and 0.78 before). The
+   settled ramp end without mismatch moved by at most 0.1 mV, but the ten
+   mismatch samples of the ramp end now span -1.69 to 1.15 mV against -0.34
+   to 1.40 mV before. The extracted netlist lists its devices in a new
+   order, so each fixed seed most likely gives each device another draw;
+   the draws themselves were not compared.

@@ -13,9 +13,10 @@ Design review of the ramp ADC plan
 The plan was reviewed before design work by reviewers who had only the
 specification and the plan, and a second reading of the changed plan found
 R8 and R9. A later reading of the plan found S1 and S2. The landed channel
-was then read as netlists and waveforms and run, which found F1 to F3, and
-the work on the drawn core found F4 to F9. The table gives each finding with
-its failing case, its severity, the fix and the test or run that covers it.
+was then read as netlists and waveforms and run, which found F1 to F3. The
+work on the drawn core found F4 to F9, and simulating the drawn OA1 found
+F10. The table gives each finding with its failing case, its severity, the
+fix and the test or run that covers it.
 The model and the flow, built last, found M1 to M5. The plan for the drawn
 comparator and for a bank of eight columns on one ramp was read by one more
 review, given the specification, the plan, the netlists and the datasheet,
@@ -26,7 +27,7 @@ specification's ranges, against the clock-free channel, found M7 and M8.
 S2 come from the ``signoff run`` of the first landing on the schematic,
 whose slow_cold and fast_hot runs were at 1.8 V (F4), except the OA1
 settling figures, which come from OA1's design runs outside the repository.
-Figures of F1 to F9 name their runs.
+Figures of F1 to F10 name their runs or notes.
 
 .. list-table::
    :header-rows: 1
@@ -110,7 +111,7 @@ Figures of F1 to F9 name their runs.
    * - m3
      - OA1's heaviest load (Cf on RAMP) missing from its stability bench
      - minor
-     - oa1_loop takes the lowest of the reset, ramp and hold loops
+     - oa1_loop takes the lowest of the reset, ramp, hold and track loops
      - oa1_stability
    * - m4
      - stage 2's coupled input leaves the rails when stage 1 saturates
@@ -257,6 +258,13 @@ Figures of F1 to F9 name their runs.
      - none: it settles before ramp_rst opens at count 1110, and the start
        level is sampled by the comparator's auto-zero after that
      - reset_undershoot_mv of the ramp bench on the extracted core
+   * - F10
+     - drawn OA1 had 47.6 degrees at slow_cold: Rz drawn 18 % high, n1
+       carrying 40 fF
+     - serious
+     - Rz segments shortened to 105 kOhm, n1 rerouted short (design notes
+       14.1)
+     - oa1_stability on the extracted core
    * - M1
      - the first model run put the comparator's noise at 0.92 LSB and the
        total at 1.01 LSB at tt (limit 0.5): stage 1 had a W=1 L=1 mirror and

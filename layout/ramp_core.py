@@ -22,8 +22,9 @@ OA1_DEVICES = {
     # XINP (A) and XINN (B): model, W of each, L, fingers, nets, dummy net
     "PAIR":      ("pfet_lvt", 40.0, 4.0, "ABBAABBA",
                   {"A": ("n1", "VREF_INIT", "tail1"), "B": ("n2", "sum", "tail1")}, "AVDD"),
-    # L, segments, end nets
-    "XRZ":       (105.0, 20, "n1", "nz"),
+    # L, segments, end nets; the contact ends of 20 segments add 19 kOhm, so
+    # 86.6 um of poly gives the 105 kOhm of the design
+    "XRZ":       (86.6, 20, "n1", "nz"),
 }
 
 OA2_DEVICES = {
@@ -87,11 +88,10 @@ GROUPS = [
     ("n", SOURCE_DEVICES, [("mos", "XMN_RAMP"), ("mos", "XMN_DUMP"), ("mos", "XMN_SUMD"), ("mos", "XMN_RAMP_ON"),
                            ("mos", "XMN_RAMP_OFF"), ("mos", "XMN_DUMP_OFF"), ("mos", "XMN_DUMP_ON"),
                            ("mos", "XMN_RSTD"), ("mos", "XMN_RST")]),
+    # OA1's pair sits next to its load ring and Rz, which keeps n1 short
+    ("p", OA1_DEVICES, [("dummy", "XSOURCE1")] + [("mos", f"XSOURCE{i}") for i in range(1, 23)]
+                       + [("mos", f"XTAIL{i}") for i in range(1, 7)] + [("pair", "PAIR")]),
     ("n", OA1_DEVICES, [("mos", "XLOADD"), ("mos", "XLOADO"), ("mos", "XDRIVE")]),
-    ("p", OA1_DEVICES, [("dummy", "XSOURCE1")] + [("mos", f"XSOURCE{i}") for i in range(1, 12)]
-                       + [("mos", f"XTAIL{i}") for i in range(1, 4)] + [("pair", "PAIR")]
-                       + [("mos", f"XTAIL{i}") for i in range(4, 7)]
-                       + [("mos", f"XSOURCE{i}") for i in range(12, 23)] + [("dummy", "XSOURCE22")]),
     ("n", OA1_DEVICES, [("res", "XRZ")]),
 ]
 
@@ -99,10 +99,11 @@ GROUPS = [
 UP_LANES = [
     ["AVSS"],
     ["tail2", "Q", "drain", "tail1"],
-    ["diode", "G", "sum", "n1"],
-    ["gate", "n2"],
+    ["diode", "G", "sum"],
+    ["gate", "n1"],
     ["P", "mid", "nz"],
-    ["VREF_LAST", "gate_ramp"],
+    # n2 two lanes above n1, and nothing beside n1 over its length
+    ["VREF_LAST", "gate_ramp", "n2"],
     ["VPRESET", "gate_dump"],
     ["RAMP"],
     ["AVDD"],
@@ -490,7 +491,9 @@ def main():
         "RAMP": (array.sum_bus + 4.0, array.row_y(array.size - 1) + MIM_SIDE + 2.05),
     }
     avss_drops = [array.column_x(1) - 0.3, array.column_x(array.size - 2) - 0.3]
-    miller_x = row.devices["XSOURCE16"]["x_end"] + 6.0
+    # Miller cap over Rz, its nz exit beside Rz's nz end
+    nz_end = row.points["up"]["nz"][0][0]
+    miller_x = nz_end - 1.5 - MILLER_SIDE - 2.5
     miller = {"RAMP": (miller_x - 3.0, y0 + 3.0), "nz": (miller_x + MILLER_SIDE + 2.5, y0 + 7.0)}
     reservoir_x = array.sum_bus + 10.0
     tank = {"AVSS": (reservoir_x - 3.0, y0 - 2.05),

@@ -36,8 +36,9 @@ CROSSINGS_CONFIG = Path("build/sweeps/crossings.toml")
 CROSSING_FIGURES = {
     "ramp":             ["end_error_mv", "adapt_error_mv", "loop_factor", "span_error_mv",
                          "settled_vg_v", "preset_gap_mv", "q_min_v", "ramp_start_lsb",
-                         "ramp_dnl_lsb", "ramp_inl_lsb"],
-    "oa1_loop":         ["pm_reset_deg", "pm_ramp_deg", "pm_hold_deg", "phase_margin_deg"],
+                         "ramp_count1_lsb", "ramp_dnl_lsb", "ramp_inl_lsb"],
+    "oa1_loop":         ["pm_reset_deg", "pm_ramp_low_deg", "pm_ramp_mid_deg", "pm_ramp_high_deg",
+                         "pm_hold_deg", "pm_track_deg", "phase_margin_deg"],
     "oa2_loop":         ["unity_follower_hz", "phase_margin_deg"],
     "comparator_az":    ["unity_stage1_hz", "phase_margin_deg"],
     "comparator_block": ["delay_code1_clk", "delay_code512_clk", "delay_code1022_clk",
@@ -70,9 +71,9 @@ def run_bench(config, bench, corner, samples=0, cores=None):
 
 
 def folder_figures(folder):
-    """Every ``name = number`` in a run folder's log and post-processing log."""
+    """Every ``name = number`` in a run folder's logs: a deck's and its post-processing, or a command's."""
     figures = {}
-    for log in ("run.log", "post.log"):
+    for log in ("run.log", "post.log", "command.log"):
         path = folder / log
         if path.exists():
             for line in path.read_text(errors="replace").splitlines():
@@ -189,10 +190,11 @@ def crossings(output="doc/crossings.rst"):
         "mismatch. That configuration is written by the generator from the",
         "crossings of signoff/crossings.limits.toml and includes the channel's.",
         "The ramp bench simulates the extracted ramp_core, and comparator_az and",
-        "comparator_block the extracted comparator. oa1_loop",
-        "and oa2_loop simulate the schematics of OA1 and OA2, loaded with the",
-        "wiring of the drawn ramp_core and comparator from their extracted",
-        "netlists. A row that the bench judges is given as signoff printed it.",
+        "comparator_block the extracted comparator. oa1_loop simulates the",
+        "drawn OA1 inside the extracted ramp_core, in a channel with the",
+        "extracted comparator. oa2_loop simulates the schematic of OA2, loaded",
+        "with the wiring of the drawn ramp_core and comparator from their",
+        "extracted netlists. A row that the bench judges is given as signoff printed it.",
         "Its words 'on the schematic' refer to the bias cell, which has no",
         "layout, and not to the blocks named above.",
         "",

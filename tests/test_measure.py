@@ -132,12 +132,19 @@ def test_linearity_known_start():
     assert figures["ramp_start_lsb"] == pytest.approx(-0.3, abs=1e-6)
     assert figures["ramp_dnl_lsb"] == pytest.approx(0.5, abs=1e-6)
     assert figures["ramp_inl_lsb"] == pytest.approx(-0.3, abs=1e-6)
+    assert figures["ramp_count1_lsb"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_linearity_count1_keeps_its_sign():
+    assert linearity(moved(straight_ramp(), {1: 0.15, 2: -0.3}))["ramp_count1_lsb"] == pytest.approx(0.15, abs=1e-6)
+    assert linearity(moved(straight_ramp(), {1: -0.15, 2: 0.3}))["ramp_count1_lsb"] == pytest.approx(-0.15, abs=1e-6)
 
 
 def test_linearity_through_the_deck_samples():
     text = linearity_text(moved(straight_ramp(), {1: -0.8, 2: -0.3}))
     figures = measure.ramp_linearity_figures(measure.read_samples(text, measure.RAMP_LINEARITY_SAMPLES))
     assert figures["ramp_start_lsb"] == pytest.approx(-0.8, abs=1e-5)
+    assert figures["ramp_count1_lsb"] == pytest.approx(-0.8, abs=1e-5)
     assert figures["ramp_dnl_lsb"] == pytest.approx(-0.8, abs=1e-5)
     assert figures["ramp_inl_lsb"] == pytest.approx(-0.8, abs=1e-5)
 

@@ -59,3 +59,15 @@ def test_edge_differences_pick_the_worst_in_both_orders():
     assert far == 512 and differences[512] == pytest.approx(0.19)
     with pytest.raises(KeyError):
         record.edge_differences({"model": {"1": 1.2}, "channel": {"2": 2.0}})
+
+
+def test_folder_figures_read_a_command_bench(tmp_path):
+    (tmp_path / "command.log").write_text("pm_track_deg = 62.7\nphase_margin_deg = 62.7\noa1_loop.py: done\n")
+    figures = record.folder_figures(tmp_path)
+    assert figures == {"pm_track_deg": 62.7, "phase_margin_deg": 62.7}
+
+
+def test_folder_figures_read_a_deck_and_its_post(tmp_path):
+    (tmp_path / "run.log").write_text("vend20 = 1.4012\n")
+    (tmp_path / "post.log").write_text("end_error_mv = 1.2\n")
+    assert record.folder_figures(tmp_path) == {"vend20": 1.4012, "end_error_mv": 1.2}

@@ -63,13 +63,13 @@ XSRCI    sum_i gate_off ramp_on ramp_on_b vcasc avdd 0 ramp_source
 @RAMP_LOAD@
 
 * ----------------------------------------------------------------------------
-* Poly resistor of OA1's zero, alone
+* One segment of the poly resistor of OA1's zero, alone
 * ----------------------------------------------------------------------------
 
 Ires     0 rz dc 0 ac 1
-XRZ      rz 0 0 sky130_fd_pr__res_high_po W=0.35 L=105
+XRZ      rz 0 0 sky130_fd_pr__res_high_po W=0.35 L=4.33
 Vrz      rz_dc 0 0.1
-XRZDC    rz_dc 0 0 sky130_fd_pr__res_high_po W=0.35 L=105
+XRZDC    rz_dc 0 0 sky130_fd_pr__res_high_po W=0.35 L=4.33
 
 .control
 set num_threads=1

@@ -51,23 +51,23 @@ caught.
 
 | Row | Limit | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
-| ramp_end_error_extracted (mV) | -10 to 10 | -0.34 to 0.82 | -0.31 to 0.92 | 0.42 to 1.40 | extracted ramp_core with mismatch (ramp_core.toml) |
-| ramp_end_error (mV) | -10 to 10 | -0.34 to 0.82 | -0.31 to 0.92 | 0.42 to 1.40 | the same runs in adc_channel.toml |
-| ramp_end_error_stretch (mV) | -4 to 4, stretch | -0.34 to 0.82 | -0.31 to 0.92 | 0.42 to 1.40 | extracted ramp_core with mismatch |
-| adaptation (mV) | at most 2 | below 0.001 | below 0.001 | 0.001 | extracted ramp_core |
-| loop_factor | 0.5 to 1.5 | 0.947 | 1.163 | 0.802 | extracted ramp_core |
+| ramp_end_error_extracted (mV) | -10 to 10 | -1.58 to 0.61 | -1.69 to 0.55 | -1.12 to 1.15 | extracted ramp_core with mismatch (ramp_core.toml) |
+| ramp_end_error (mV) | -10 to 10 | -1.58 to 0.61 | -1.69 to 0.55 | -1.12 to 1.15 | the same runs in adc_channel.toml |
+| ramp_end_error_stretch (mV) | -4 to 4, stretch | -1.58 to 0.61 | -1.69 to 0.55 | -1.12 to 1.15 | extracted ramp_core with mismatch |
+| adaptation (mV) | at most 2 | below 0.001 | below 0.001 | below 0.001 | extracted ramp_core |
+| loop_factor | 0.5 to 1.5 | 0.945 | 1.162 | 0.801 | extracted ramp_core |
 | dc_error_typical (LSB) | at most 3 | 0 | | | channel with its logic: extracted core and comparator, schematic bias |
 | dc_error (LSB) | at most 12 | 0 | 1 | 1 | the same |
 | test_code_init | 0 to 12 | 0 | 0 | 0 | the same |
 | test_code_last | 1011 to 1023 | 1023 | 1023 | 1023 | the same |
 | power (uW) | at most 30 | 27.4 | | | the same, AVDD with IBIAS |
-| oa1_stability (deg) | at least 60 | 72.3 | 69.7 | 66.9 | OA1 schematic with the extracted core's and comparator's loads |
+| oa1_stability (deg) | at least 60 | 69.7 | 64.9 | 62.7 | OA1 as drawn in the extracted core, in a channel with the extracted comparator, loop broken at its input gates |
 | oa2_stability (deg) | at least 60 | 70.0 | 71.4 | 68.8 | OA2 schematic with the extracted core's loads |
 | comparator_stability (deg) | at least 60 | 89.6 | 90.6 | 89.3 | extracted comparator, loop broken between X and X_GATE |
 | comparator_stability_extracted (deg) | at least 60 | 89.6 | 90.6 | 89.3 | the same deck in comparator.toml |
 | comparator_width (um) | at most 25, stretch | 25.0 | | | drawn comparator |
-| inl (LSB, magnitude) | at most 1.5 | 0.46 | 0.48 | 0.35 | model with the lag of the clock-free channel, both blocks extracted |
-| dnl (LSB, magnitude) | at most 0.5 | 0.19 | 0.19 | 0.17 | the same |
+| inl (LSB, magnitude) | at most 1.5 | 0.47 | 0.48 | 0.35 | model with the lag of the clock-free channel, both blocks extracted |
+| dnl (LSB, magnitude) | at most 0.5 | 0.21 | 0.22 | 0.18 | the same |
 | noise (LSB rms) | at most 0.5 | 0.39 | 0.37 | 0.45 | model, estimate from .noise and kT/C |
 | model_match (LSB) | at most 2 | 0 | | | model against the clock-free channel, both blocks extracted |
 | logic_bench, logic_reset | 0 | 0, 0 | | | Icarus RTL bench |
@@ -81,8 +81,8 @@ crossings.limits.toml), in the same run:
 
 | Row | Limit | slow_cold_high | fast_hot_low | ss_passives_low | ff_passives_high | sf_low_hot | fs_low_cold |
 |---|---|---|---|---|---|---|---|
-| inl_crossings (LSB, magnitude) | at most 1.5 | 0.45 | 0.45 | 0.36 | 0.53 | 0.54 | 0.30 |
-| dnl_crossings (LSB, magnitude) | at most 0.5 | 0.21 | 0.17 | 0.19 | 0.19 | 0.22 | 0.18 |
+| inl_crossings (LSB, magnitude) | at most 1.5 | 0.44 | 0.44 | 0.35 | 0.55 | 0.54 | 0.30 |
+| dnl_crossings (LSB, magnitude) | at most 0.5 | 0.21 | 0.17 | 0.19 | 0.24 | 0.24 | 0.19 |
 | noise_crossings (LSB rms) | at most 0.5 | 0.36 | 0.44 | 0.40 | 0.40 | 0.40 | 0.40 |
 
 The crossings are ss at 1.98 V and -40 C with R and C high, ff at 1.62 V
@@ -93,30 +93,30 @@ extracted.
 
 The codes of the five DC inputs (ideal 51, 300, 512, 750, 972) were 51 300
 512 750 972 at tt, 51 300 512 750 973 at slow_cold and 51 300 512 749 971
-at fast_hot. The comparator lags the crossing by 2.94 to 3.27 clocks at
+at fast_hot. The comparator lags the crossing by 2.92 to 3.27 clocks at
 512 LSB, as the clock-free channel gives it, and the model solves each
 code edge at its own input with that lag. Against the clock-free
 channel's own code edges (`make model-edges` on commit 106204d,
 doc/model_edges.rst: edges 1 to 4, 512 and 1020 to 1023 at the three
 corners and six crossings, on inputs that the lag does not use), the
-model's edges lie within 0.065 LSB at edges 1 to 4 and within 0.246 LSB at
+model's edges lie within 0.069 LSB at edges 1 to 4 and within 0.255 LSB at
 every edge (edge 512 at fast_hot).
 The noise terms, the ramp's own shape and the records outside CI are in
 doc/datasheet.rst.
 
 The drawn core has zero DRC errors in KLayout's deck and Magic's full rules,
-matches its schematic in LVS (199 devices, 24 ports), and measures
-101,900 um2. The drawn comparator has zero DRC errors in both decks,
+matches its schematic in LVS (218 devices, 24 ports), and measures
+101,100 um2. The drawn comparator has zero DRC errors in both decks,
 matches in LVS (66 devices after merging, 26 ports), measures 25.0 x
 265.8 um (6,645 um2) and carries 578 fF of wiring capacitance, of which
 53.7 fF is on X (datasheet, section 5.2).
 
 The gain spread of columns was recorded outside CI (`make gain-spread` on
 commit 9a02c26, whose netlists are those of 106204d; doc/mismatch.rst): over 20 fixed mismatch seeds at tt, with both blocks
-extracted, the code of a 1.35 V input (ideal 972) has a mean of 972.15 and
-a sigma of 1.95 LSB (worst 968), the VREF_LAST test code a mean of 1022.45
-(worst 1019) and the VREF_INIT test code 0 in every seed. Of the 1.93 LSB
-sigma of the 1.35 V trip, 0.80 LSB follows the ramp end and 1.73 LSB the
+extracted, the code of a 1.35 V input (ideal 972) has a mean of 971.90 and
+a sigma of 1.92 LSB (worst 977), the VREF_LAST test code a mean of 1022.50
+(worst 1019) and the VREF_INIT test code 0 in every seed. Of the 1.96 LSB
+sigma of the 1.35 V trip, 0.84 LSB follows the ramp end and 1.69 LSB the
 rest, mostly C1/C2.
 
 Four planted faults are caught: OA1's Miller capacitor returned past Rz by
@@ -128,7 +128,7 @@ comparator, and putting an az2 dummy back on the drawn comparator's stage
 2, which the model's dnl caught until the model took its lag from the
 channel (DNL 0.145 LSB at tt with it; design notes 13.5). Neither moves a
 row out of its limit. signoff/pending holds the ramp's distance from its line at
-count 1 (0.16 and 0.22 LSB at slow_cold and fast_hot against 0.1) and the
+count 1 (0.13 and 0.19 LSB at slow_cold and fast_hot against 0.1) and the
 bank of eight columns, which is not built yet.
 
 ## Tools
