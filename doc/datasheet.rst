@@ -544,19 +544,14 @@ linearity.rst          make linearity    33 inputs at tt on the clock-free chann
                                          model, both equal to ideal
 =====================  ================  ===================================================
 
-crossings.rst was written on the tree of commit 52b18a8, whose short
-benches and cells are those of the run in 6.1; model_records.rst and
-model_edges.rst on the tree of commit 106204d, the run in 6.1 (from the
-model runs of the edges record, ``record.py model --from-edges``).
-mismatch.rst and linearity.rst were written on the tree of commit
-9a02c26, whose netlists are those of 6.1; the one later layout change
-(commit 9cfc949) is recorded in its commit as leaving the GDS unchanged
-by XOR, which was not checked again here. linearity.rst used the model
-before it took its lag from the channel.
+All five records were written on the tree of commit 5079ace, whose
+cells, layouts, benches and model are those of the run in 6.1.
+model_records.rst comes from its own model runs (``record.py model``).
 
 The comparator block bench at the crossings, on the extracted comparator,
-gave trip delays of 2.0 to 3.7 clocks with a spread over codes of 0.68 to
-1.53 clocks, the largest at sf, 1.62 V and 85 C. The model's rows at the
+gave trip delays of 1.96 to 3.71 clocks with a spread over codes of 0.68 to
+1.53 clocks, the largest at sf, 1.62 V and 85 C. The drawn OA1 kept 62.2
+to 67.9 degrees of margin there. The model's rows at the
 crossings are in CI (6.3).
 
 7.1 Gain spread of columns

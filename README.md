@@ -96,7 +96,7 @@ The codes of the five DC inputs (ideal 51, 300, 512, 750, 972) were 51 300
 at fast_hot. The comparator lags the crossing by 2.92 to 3.27 clocks at
 512 LSB, as the clock-free channel gives it, and the model solves each
 code edge at its own input with that lag. Against the clock-free
-channel's own code edges (`make model-edges` on commit 106204d,
+channel's own code edges (`make model-edges` on commit 5079ace,
 doc/model_edges.rst: edges 1 to 4, 512 and 1020 to 1023 at the three
 corners and six crossings, on inputs that the lag does not use), the
 model's edges lie within 0.069 LSB at edges 1 to 4 and within 0.255 LSB at
@@ -112,7 +112,7 @@ matches in LVS (66 devices after merging, 26 ports), measures 25.0 x
 53.7 fF is on X (datasheet, section 5.2).
 
 The gain spread of columns was recorded outside CI (`make gain-spread` on
-commit 9a02c26, whose netlists are those of 106204d; doc/mismatch.rst): over 20 fixed mismatch seeds at tt, with both blocks
+commit 5079ace; doc/mismatch.rst): over 20 fixed mismatch seeds at tt, with both blocks
 extracted, the code of a 1.35 V input (ideal 972) has a mean of 971.90 and
 a sigma of 1.92 LSB (worst 977), the VREF_LAST test code a mean of 1022.50
 (worst 1019) and the VREF_INIT test code 0 in every seed. Of the 1.96 LSB
