@@ -24,9 +24,11 @@ capacitor ratio, so it is set by Cf/(Cf+Cg) = 4/97.
 
 A continuous-time comparator sums the input and the ramp on node X through
 C1 = C2, auto-zeroes both of its stages before every ramp, and trips at one
-X level, so its offset and the ramp's start level cancel. Its first stage is
-held to about 1.2 MHz, which sets the comparator's noise bandwidth. The
-logic captures the first synchronised trip count k and gives CODE = k - LAT,
+X level, so its offset and the ramp's start level cancel. At ss, 1.62 V and
+85 C, X has not settled when az1 opens after a conversion of a much lower
+input, so the next code reads low. A full-scale step from near code 0 fails
+to settle there. The comparator's first stage is held to about 1.2 MHz,
+which sets its noise bandwidth. The logic captures the first synchronised trip count k and gives CODE = k - LAT,
 clipped to 0 to 1023. In test mode the input switch converts VREF_INIT and
 VREF_LAST in turn, so a tester checks each part's ramp from two codes.
 
@@ -143,8 +145,11 @@ ramps have been tracked and shared, so a part released with TEST high adapts
 fully before its first VREF_LAST code. The VREF_LAST conversion runs the
 ramp 12 counts longer and skips the track and share, so the gate voltage is
 left alone. Its code is k - LAT like any other and no trip reads 0, so a
-ramp ending high reads low by its error, a ramp ending more than 12 LSB low
-reads 0, and a comparator that trips at once reads 0 in both test codes.
+ramp ending more than 12 LSB low reads 0, a comparator that trips at once
+reads 0 in both test codes, and a ramp ending high reads low by its error.
+At ss, 1.62 V and 85 C the VREF_LAST code also reads low by the
+comparator's unsettled auto-zero, because it always follows a VREF_INIT
+conversion.
 
 5. Blocks
 =========

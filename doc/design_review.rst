@@ -411,6 +411,12 @@ Figures of F1 to F10 name their runs or notes.
      - tests/test_faults.py (every patch configured or listed, the miss
        still applies); model bench at tt on a patched copy (INL 0.36, DNL
        0.17 LSB)
+   * - D5
+     - after a much lower input, X has not settled when az1 opens at ss,
+       1.62 V, 85 C, so the next code reads low
+     - minor
+     - none in the circuit; datasheet sections 1 and 4.3 state it
+     - no bench
    * - M7
      - at ff_passives_high (ff, 1.98 V, 85 C, R and C high) the model gave
        DNL 0.559 LSB against 0.5, with code 1 0.44 LSB wide and its edges
