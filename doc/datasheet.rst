@@ -28,8 +28,8 @@ X level, so its offset and the ramp's start level cancel. At ss, 1.62 V and
 85 C, X has not settled when az1 opens after a conversion of a much lower
 input, so the next code reads low. A full-scale step from near code 0 fails
 to settle there. The comparator's first stage is held to about 1.2 MHz,
-which sets its noise bandwidth. The logic captures the first synchronised trip count k and gives CODE = k - LAT,
-clipped to 0 to 1023. In test mode the input switch converts VREF_INIT and
+which sets its noise bandwidth. The logic captures the first synchronised
+trip count k and gives CODE = k - LAT, clipped to 0 to 1023. In test mode the input switch converts VREF_INIT and
 VREF_LAST in turn, so a tester checks each part's ramp from two codes.
 
 Both analog blocks that a column readout needs are drawn. The ramp core is
