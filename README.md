@@ -37,11 +37,9 @@ with estimated wire loads.
 ## Results
 
 The figures below come from the `signoff run` of each configuration inside
-one .ci/run on a fresh clone of commit 106204d (2026-12-23, empty HOME,
-nothing else running), which took 1,585 s. A second fresh-clone .ci/run of
-commit c4db91a, whose changes since are docs, a Makefile comment and the
-text of a record's generator, took 1,754 s and gave the same figure for
-every row; the commits after it change only the docs. Corners are tt (tt, 1.8 V, 27 C), slow_cold (ss,
+one .ci/run on a fresh clone of commit b5b35ef (2026-12-23, empty HOME,
+nothing else running), which took 1,413 s. The commits after it change only
+the docs. Corners are tt (tt, 1.8 V, 27 C), slow_cold (ss,
 1.62 V, -40 C, high R and C) and fast_hot (ff, 1.98 V, 85 C, low R and C).
 Mismatch rows give the range of 10 fixed-seed samples. The source column
 says whether a figure comes from an extracted layout, a schematic or the
