@@ -200,7 +200,8 @@ on met5. The devices sit in one row below the array in guard rings, with the
 input pairs of OA1 and OA2 interdigitated between end dummies and the 200
 um2 sink in a ring of its own. OA1's pair sits next to its load ring and
 Rz, so the first stage's output n1 runs 67 um in a lane with nothing
-beside it and carries 20.5 fF of wiring. The figure is drawn by layout/plot_layout.py.
+beside it and carries 20.5 fF of wiring in the extracted netlist. The
+figure is drawn by layout/plot_layout.py.
 
 .. image:: ramp_core_layout.png
 

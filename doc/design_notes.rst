@@ -639,7 +639,8 @@ DC operating point of the kit's model.
    the tail and 1.1 fF to RAMP. The bench gives 69.7, 64.9 and 62.7 degrees,
    the lowest being the track loop at tt and fast_hot and the ramp loop at
    slow_cold. The Miller fault is now planted in the schematic and the
-   layout together, and the bench reads 33.9 degrees at tt with it.
+   layout together, and the bench reads 33.9 degrees at tt on a patched
+   copy of the project.
 
    Every row still holds at every corner. The ramp bench puts count 1 at
    -0.07, -0.13 and -0.19 LSB from the line (10.1, -0.08, -0.16 and -0.22
